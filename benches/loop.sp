@@ -1,0 +1,151 @@
+* Ridge loop: island regulator loop gain and phase margin, Tian probe at the OTA output
+*
+* Figure (Ridge architecture, Design decisions: Loop; review F3, F5, F14):
+*   pm_deg   worst phase margin of codes 0 and 7 at both load ends (locked: >= 45 deg)
+* Also printed for each case (0l, 0h, 7l, 7h: code, light or heavy):
+*   isl_ua_*        island load current at the operating point (core and test resistor; the divider's
+*                   1.2-1.5 uA inside the regulator comes on top)
+*   visl_*          island voltage at the operating point
+*   ota_a_db_*      OTA gain with its real load (the Gm gate), at 1 kHz
+*   ota_pole_mhz_*  OTA -3 dB frequency with that load
+*   ugb_mhz_*       loop unity-gain frequency
+*   pole_ratio_*    OTA pole over unity-gain frequency (>= 5 asked)
+*   pm_deg_*        phase margin
+* Loads (F3): CLK held low, so the latches sit in reset. Light end: the whole core at rest. Heavy end:
+* the same plus a kit rppd resistor drawing twice the average island current, 70 uA at either code.
+* The loop is broken between the OTA output and the Gm gate by a Tian probe (series voltage injection,
+* shunt current injection; T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))), so the divider, its tap pole
+* and every loading stay inside the loop (F5). The probe needs a series source, which the IP may not
+* hold: reg_tian below is ridge_regulator's netlist with the probe added, and the deck checks it
+* against ridge_regulator itself at one operating point (replica_dv_mv, the island voltages' gap).
+
+.include circuit/ridge_hvshift.spice
+.include circuit/ridge_divider.spice
+.include circuit/ridge_ota.spice
+.include circuit/ridge_regulator.spice
+.include circuit/ridge_latch.spice
+.include circuit/ridge_tap.spice
+.include circuit/ridge_xor2.spice
+.include circuit/ridge_tgate.spice
+.include circuit/ridge_array16.spice
+.include circuit/ridge_bank.spice
+.include circuit/ridge_core.spice
+
+* --- ridge_regulator with a Tian probe between the OTA output (gmga) and the Gm gate (gmg) ---
+.subckt reg_tian VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 VISL vin=0 iin=0
+xrf  VREF vrf  VSS rhigh w=0.5u l=617.5u m=1
+xcf  vrf  VSS  cap_cmim w=70.7u l=70.7u m=1
+xota vrf fb gmga IBIAS VDDA VSS ridge_ota
+xdiv VISL fb t0 t0b t1 t1b t2 t2b VSS ridge_divider
+xs0  TRIM0 t0 t0b VDD VDDA VSS ridge_hvshift
+xs1  TRIM1 t1 t1b VDD VDDA VSS ridge_hvshift
+xs2  TRIM2 t2 t2b VDD VDDA VSS ridge_hvshift
+vi   gmg  gmga dc 0 ac {vin}
+ii   VSS  gmg  dc 0 ac {iin}
+xgm  pg   gmg  gs   VSS  sg13_hv_nmos w=4u l=1u ng=1 m=1
+xrs  gs   VSS  VSS rhigh w=0.5u l=30.78u m=1
+xpdi pg   pg   VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 m=1
+xpas VISL pg   VDDA VDDA sg13_hv_pmos w=40u l=1u ng=20 m=1
+xcl  VISL VSS  cap_cmim w=100u l=100u m=11
+.ends reg_tian
+
+.param vin=1 iin=0 code=0 rsw=1e12 lh=60u
+
+* --- rails, reference and bias, each through a source resistance ---
+vdda vdda_s 0 {vdda}
+rdda vdda_s vdda 1
+vdd  vdd_s 0 {vdd}
+rdd  vdd_s vdd 1
+vrf  vref_s 0 0.6
+rrf  vref_s vref 1k
+ib1  ib1 0 2u
+btr0 tr0_s 0 v = v(vdd) * (code > 3.5 ? 1 : 0)
+rtr0 tr0_s tr0 1k
+xr   vdda vdd 0 vref ib1 tr0 tr0 tr0 visl reg_tian vin={vin} iin={iin}
+
+* --- island: ammeter, core at rest (CLK low through 1 kOhm), heavy-end resistor ---
+vm   visl isl dc 0
+vck  ck_s 0 0
+rck  ck_s ck 1k
+xcore ck par obs 0 0 0 0 0 0 0 isl 0 ridge_core
+* rppd, 2 um wide, 129 Ohm/um typical: l = 106 um (13.7 kOhm) at code 0 and 134 um (17.4 kOhm) at
+* code 7 draw 70 uA at the island voltage; rsw (a bench switch) connects it at the heavy end
+xrh  isl nh 0 rppd w=2u l={lh} m=1
+rsw  nh 0 {rsw}
+
+* --- replica check: ridge_regulator and reg_tian side by side, same resistive load ---
+ib2  ib2 0 2u
+ib3  ib3 0 2u
+xchk1 vdda vdd 0 vref ib2 0 0 0 vc1 ridge_regulator
+xchk2 vdda vdd 0 vref ib3 0 0 0 vc2 reg_tian vin=0 iin=0
+rc1  vc1 0 30k
+rc2  vc2 0 30k
+
+.control
+set num_threads=1
+op
+let dv = 1000 * abs(v(vc1) - v(vc2))
+echo replica_dv_mv = $&dv
+let pmw = 1000
+foreach case 0l 0h 7l 7h
+  if $case = 0l
+    alterparam code=0
+    alterparam rsw=1e12
+  end
+  if $case = 0h
+    alterparam code=0
+    alterparam rsw=1e-3
+    alterparam lh=106u
+  end
+  if $case = 7l
+    alterparam code=7
+    alterparam rsw=1e12
+  end
+  if $case = 7h
+    alterparam code=7
+    alterparam rsw=1e-3
+    alterparam lh=134u
+  end
+  alterparam vin=1
+  alterparam iin=0
+  reset
+  op
+  let iisl = 1e6 * i(vm)
+  let vop = v(visl)
+  echo isl_ua_$case = $&iisl
+  echo visl_$case = $&vop
+  ac dec 15 1k 100meg
+  let g1 = v(xr.gmg)
+  let i1 = v.xr.vi#branch
+  let h = v(xr.gmga) / v(xr.fb)
+  let hdb = db(h)
+  meas ac adb find hdb at=1k
+  let hpole = adb - 3
+  meas ac fp when hdb=$&hpole fall=1
+  set pv = $curplot
+  alterparam vin=0
+  alterparam iin=1
+  reset
+  ac dec 15 1k 100meg
+  let g2 = v(xr.gmg)
+  let i2 = v.xr.vi#branch
+  let t = -1 / (1 - 1 / (2 * ({$pv}.i1 * g2 - {$pv}.g1 * i2) + {$pv}.g1 + i2))
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  meas ac ugb when tdb=0 fall=1
+  meas ac phu find tph at=$&ugb
+  let pm = 180 + phu
+  let ugbm = ugb / 1e6
+  let fpm = {$pv}.fp / 1e6
+  let ratio = {$pv}.fp / ugb
+  let adbv = {$pv}.adb
+  echo ota_a_db_$case = $&adbv
+  echo ota_pole_mhz_$case = $&fpm
+  echo ugb_mhz_$case = $&ugbm
+  echo pole_ratio_$case = $&ratio
+  echo pm_deg_$case = $&pm
+  let const.pmw = (const.pmw + pm - abs(const.pmw - pm)) / 2
+end
+echo pm_deg = $&const.pmw
+.endc
+.end

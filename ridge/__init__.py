@@ -1,0 +1,1 @@
+"""Ridge product code: the latch-array model, the entropy estimator, the trim search and bench measurements."""
