@@ -98,9 +98,9 @@ meas ac fp when zm=zh fall=1
 noise v(nq) Inin dec 10 1k 100G
 setplot noise1
 let sin2 = inoise_spectrum*inoise_spectrum
-let f1 = real(frequency[60])
-let f2 = real(frequency[70])
-let bw = (f2*sin2[70] - f1*sin2[60])/(f2 - f1)
+let f1 = real(frequency[50])
+let f2 = real(frequency[60])
+let bw = (f2*sin2[60] - f1*sin2[50])/(f2 - f1)
 let rr = ac1.r0
 let ff = ac1.fp
 let innoise = (1/(2*rr))*sqrt(2*bw*rr*rr*1.5708*ff)
@@ -108,6 +108,7 @@ let inj[0] = innoise
 * results kept in the constant plot
 setplot const
 let res = vector(6)
+let edge = 0
 save v(q4x) v(isl)
 * conditions: 0 SEL=4, 1 SEL=5, 2 SEL=12, 3 SEL=12 partner 0, 4 SEL=12 partner 1, 5 SEL=12 + in_na
 let c = 0
@@ -138,15 +139,15 @@ while c < 6
   alterparam s3 = $&sv3
   alterparam nsk = $&nk
   alterparam iinj = $&ij
-  let lo = -40e-12
-  let hi = 40e-12
+  let lo = -20e-12
+  let hi = 20e-12
   let it = 0
-  while it < 17
+  while it < 15
     let mid = (lo + hi)/2
     alterparam skew = $&mid
     reset
-    tran 5p 7n 0 5p
-    meas tran qend find v(q4x) at=7n
+    tran 5p 4.5n 0 5p
+    meas tran qend find v(q4x) at=4.4n
     if qend > 0.475
       let lo = mid
     else
@@ -156,7 +157,18 @@ while c < 6
     let it = it + 1
   end
   let res[c] = (lo + hi)/2*1e12
+  if hi > 19.9e-12
+    let edge = 1
+  end
+  if lo < -19.9e-12
+    let edge = 1
+  end
   let c = c + 1
+end
+* a balance skew outside +-20 ps leaves its bracket at the range end: print nothing then
+if edge > 0
+  echo balance: a balance skew lies outside +-20 ps, no figures
+  quit 1
 end
 let bal_sel_j_ps = res[0]
 let bal_sel_j1_ps = res[1]

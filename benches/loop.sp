@@ -6,7 +6,8 @@
 *   isl_ua_*        island load current at the operating point (core and test resistor; the divider's
 *                   1.2-1.5 uA inside the regulator comes on top)
 *   visl_*          island voltage at the operating point
-*   ota_a_db_*      OTA gain with its real load (the Gm gate), at 1 kHz
+*   ota_a_db_*      OTA gain with its real load (the Gm gate), at 10 kHz: T over the rest of the loop,
+*                   the Gm gate to the divider tap, taken from the voltage-injection run
 *   ota_pole_mhz_*  OTA -3 dB frequency with that load
 *   ugb_mhz_*       loop unity-gain frequency
 *   pole_ratio_*    OTA pole over unity-gain frequency (>= 5 asked)
@@ -49,8 +50,6 @@ xpas VISL pg   VDDA VDDA sg13_hv_pmos w=40u l=1u ng=20 m=1
 xcl  VISL VSS  cap_cmim w=100u l=100u m=11
 .ends reg_tian
 
-.param vin=1 iin=0 code=0 rsw=1e12 lh=60u
-
 * --- rails, reference and bias, each through a source resistance ---
 vdda vdda_s 0 {vdda}
 rdda vdda_s vdda 1
@@ -59,19 +58,22 @@ rdd  vdd_s vdd 1
 vrf  vref_s 0 0.6
 rrf  vref_s vref 1k
 ib1  ib1 0 2u
-btr0 tr0_s 0 v = v(vdd) * (code > 3.5 ? 1 : 0)
-rtr0 tr0_s tr0 1k
-xr   vdda vdd 0 vref ib1 tr0 tr0 tr0 visl reg_tian vin={vin} iin={iin}
+* trim code: tr to VDD through rup (code 7) or to VSS through rdn (code 0); bench switches, set by alter
+rup  vdd tr 1e12
+rdn  tr 0 1k
+xr   vdda vdd 0 vref ib1 tr tr tr visl reg_tian vin=1 iin=0
 
-* --- island: ammeter, core at rest (CLK low through 1 kOhm), heavy-end resistor ---
+* --- island: ammeter, core at rest (CLK low through 1 kOhm), heavy-end resistors ---
 vm   visl isl dc 0
 vck  ck_s 0 0
 rck  ck_s ck 1k
 xcore ck par obs 0 0 0 0 0 0 0 isl 0 ridge_core
-* rppd, 2 um wide, 129 Ohm/um typical: l = 106 um (13.7 kOhm) at code 0 and 134 um (17.4 kOhm) at
-* code 7 draw 70 uA at the island voltage; rsw (a bench switch) connects it at the heavy end
-xrh  isl nh 0 rppd w=2u l={lh} m=1
-rsw  nh 0 {rsw}
+* rppd, 2 um wide, 129 Ohm/um typical: 106 um (13.7 kOhm) for code 0 and 134 um (17.4 kOhm) for
+* code 7 draw 70 uA at the island voltage; rs0/rs7 (bench switches, set by alter) connect one of them
+xrh0 isl nh0 0 rppd w=2u l=106u m=1
+rs0  nh0 0 1e12
+xrh7 isl nh7 0 rppd w=2u l=134u m=1
+rs7  nh7 0 1e12
 
 * --- replica check: ridge_regulator and reg_tian side by side, same resistive load ---
 ib2  ib2 0 2u
@@ -83,50 +85,51 @@ rc2  vc2 0 30k
 
 .control
 set num_threads=1
+let pmw = 1000
 op
 let dv = 1000 * abs(v(vc1) - v(vc2))
 echo replica_dv_mv = $&dv
-let pmw = 1000
-foreach case 0l 0h 7l 7h
-  if $case = 0l
-    alterparam code=0
-    alterparam rsw=1e12
+* one netlist for all cases: bench switches and injections are changed by alter, never by reset
+foreach k 1 2 3 4
+  if $k = 1
+    set case = "0l"
+    alter rup = 1e12
+    alter rdn = 1k
+    alter rs0 = 1e12
+    alter rs7 = 1e12
   end
-  if $case = 0h
-    alterparam code=0
-    alterparam rsw=1e-3
-    alterparam lh=106u
+  if $k = 2
+    set case = "0h"
+    alter rs0 = 1e-3
   end
-  if $case = 7l
-    alterparam code=7
-    alterparam rsw=1e12
+  if $k = 3
+    set case = "7l"
+    alter rup = 1k
+    alter rdn = 1e12
+    alter rs0 = 1e12
+    alter rs7 = 1e12
   end
-  if $case = 7h
-    alterparam code=7
-    alterparam rsw=1e-3
-    alterparam lh=134u
+  if $k = 4
+    set case = "7h"
+    alter rs7 = 1e-3
   end
-  alterparam vin=1
-  alterparam iin=0
-  reset
   op
   let iisl = 1e6 * i(vm)
   let vop = v(visl)
   echo isl_ua_$case = $&iisl
   echo visl_$case = $&vop
-  ac dec 15 1k 100meg
+  * voltage injection
+  alter @v.xr.vi[acmag] = 1
+  alter @i.xr.ii[acmag] = 0
+  ac dec 10 10k 50meg
   let g1 = v(xr.gmg)
   let i1 = v.xr.vi#branch
-  let h = v(xr.gmga) / v(xr.fb)
-  let hdb = db(h)
-  meas ac adb find hdb at=1k
-  let hpole = adb - 3
-  meas ac fp when hdb=$&hpole fall=1
+  let hr = v(xr.fb) / v(xr.gmg)
   set pv = $curplot
-  alterparam vin=0
-  alterparam iin=1
-  reset
-  ac dec 15 1k 100meg
+  * current injection
+  alter @v.xr.vi[acmag] = 0
+  alter @i.xr.ii[acmag] = 1
+  ac dec 10 10k 50meg
   let g2 = v(xr.gmg)
   let i2 = v.xr.vi#branch
   let t = -1 / (1 - 1 / (2 * ({$pv}.i1 * g2 - {$pv}.g1 * i2) + {$pv}.g1 + i2))
@@ -135,11 +138,15 @@ foreach case 0l 0h 7l 7h
   meas ac ugb when tdb=0 fall=1
   meas ac phu find tph at=$&ugb
   let pm = 180 + phu
+  * OTA transfer with its real load: the loop gain over the rest of the loop (Gm gate to tap)
+  let hdb = db(t / {$pv}.hr)
+  meas ac adb find hdb at=10k
+  let hpole = adb - 3
+  meas ac fp when hdb=$&hpole fall=1
   let ugbm = ugb / 1e6
-  let fpm = {$pv}.fp / 1e6
-  let ratio = {$pv}.fp / ugb
-  let adbv = {$pv}.adb
-  echo ota_a_db_$case = $&adbv
+  let fpm = fp / 1e6
+  let ratio = fp / ugb
+  echo ota_a_db_$case = $&adb
   echo ota_pole_mhz_$case = $&fpm
   echo ugb_mhz_$case = $&ugbm
   echo pole_ratio_$case = $&ratio

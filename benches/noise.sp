@@ -4,8 +4,9 @@ Ridge noise: white noise of a latch node at its metastable point (estimate from 
 * the latch leaves at each decision. A 1 A ac test current into the joined node gives the node's
 * transimpedance Z(f); ngspice refers the output noise to that current (inoise, A/rtHz).
 * Estimate (stated as such: ngspice has no periodic noise analysis, devices are silent in transient):
-*  - input-referred current noise Si(f) = A/f + B; B, the white part, from two frequencies at which
-*    the flicker part is small (1 and 10 GHz, where Z has rolled off but Si is still flat);
+*  - input-referred current noise Si(f) = A/f + B; B, the white part, from 100 MHz and 1 GHz, where
+*    flicker is ~10% and ~1% of Si (its corner is near 10 MHz) and Si has not yet started to rise
+*    (above ~5 GHz the gate-induced part lifts it);
 *  - R0 = Z at 1 kHz, fp = the -3 dB frequency of Z, C = 1/(2 pi fp R0) for the joined node;
 *  - white output noise over the node's own (regeneration) bandwidth, single pole:
 *    vn^2 = B * R0^2 * (pi/2) * fp.  Flicker below fclk/2 is a slow offset and earns no credit.
@@ -52,11 +53,11 @@ meas ac fp when zm=zh fall=1
 noise v(q) Iin dec 10 1k 100G
 setplot noise1
 let sin2 = inoise_spectrum*inoise_spectrum
-* dec 10 from 1 kHz: index 60 is 1 GHz, index 70 is 10 GHz
-let f1 = frequency[60]
-let f2 = frequency[70]
-let s1 = sin2[60]
-let s2 = sin2[70]
+* dec 10 from 1 kHz: index 50 is 100 MHz, index 60 is 1 GHz
+let f1 = frequency[50]
+let f2 = frequency[60]
+let s1 = sin2[50]
+let s2 = sin2[60]
 let r0 = ac1.r0
 let fp = ac1.fp
 print f1 f2 s1 s2

@@ -82,13 +82,13 @@ let skews[4] = 20e-12
 let skews[5] = 50e-12
 let skews[6] = 100e-12
 let dl = vector(7)
-let droopv = vector(1)
+let droopv = vector(2)
 let i = 0
 while i < 7
   let scur = skews[i]
   alterparam skew = $&scur
   reset
-  tran 5p 5.5n 0 5p
+  tran 10p 4n 0 20p
   meas tran tsn when v(sn5)=0.475 rise=1
   meas tran tq when v(qx5)=0.475 rise=1
   let dl[i] = tq - tsn

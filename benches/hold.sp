@@ -1,0 +1,243 @@
+Ridge hold: sampling edge against the latch reset at codes 0 and 7, 3 clocks each
+* Whole macro on transistors from its DC point with CLK low (review F7). The latches are set by
+* bench currents to a known pattern: latch 0 of bank 0 resolves Q = 0, all others Q = 1. So the
+* parity is 1 in evaluate and 0 in reset (128 ones), and OBS (latch 0 selected) is 0 in evaluate and
+* 1 in reset: both D pins change on every edge, at reset through the whole parity and observe paths.
+* hold: time from the flip-flops' clock pin (xdut.ck_ff, 50%) to the first 10% move of either D pin
+* caused by the reset that follows the same CLK edge; worst of 3 edges, both paths, codes 0 and 7.
+* setup: from the 50% crossing of either D pin after the evaluate edge to the next sampling edge.
+
+* circuit files, leaf first
+.include circuit/ridge_latch.spice
+.include circuit/ridge_tap.spice
+.include circuit/ridge_xor2.spice
+.include circuit/ridge_tgate.spice
+.include circuit/ridge_array16.spice
+.include circuit/ridge_bank.spice
+.include circuit/ridge_core.spice
+.include circuit/ridge_ota.spice
+.include circuit/ridge_divider.spice
+.include circuit/ridge_hvshift.spice
+.include circuit/ridge_regulator.spice
+.include circuit/ridge_lshift.spice
+.include circuit/ridge_top.spice
+
+* --- rails and references (the island starts at its DC point: no settling run)
+vvdda vdda 0 {vdda}
+vvdd vdd 0 {vdd}
+vvref vref_s 0 0.6
+rvref vref_s vref 10k          ; source impedance of the off-chip reference
+iibias ibias 0 2u              ; the bench draws 2 uA out of the IBIAS diode
+
+* --- clock: 2.5 MHz, 50% duty, CLK high = evaluate, 100 ps edges through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 200n 100p 100p 199.9n 400n)
+rclk clk_s clk 50
+
+* --- island code 0: static TRIM levels through 1 kohm
+vtrim0 trim0_s 0 0
+rtrim0 trim0_s trim0 1k
+vtrim1 trim1_s 0 0
+rtrim1 trim1_s trim1 1k
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k
+
+* --- observe select, static: latch 0
+vsel0 sel0_s 0 0
+rsel0 sel0_s sel0 1k
+vsel1 sel1_s 0 0
+rsel1 sel1_s sel1 1k
+vsel2 sel2_s 0 0
+rsel2 sel2_s sel2 1k
+vsel3 sel3_s 0 0
+rsel3 sel3_s sel3 1k
+vsel4 sel4_s 0 0
+rsel4 sel4_s sel4 1k
+vsel5 sel5_s 0 0
+rsel5 sel5_s sel5 1k
+vsel6 sel6_s 0 0
+rsel6 sel6_s sel6 1k
+
+* --- the macro; RND and OBS each load a flip-flop D pin of the counter plus wire (estimate)
+xdut vdda vdd 0 clk vref ibias trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 rnd obs ridge_top
+crnd rnd 0 10f                 ; estimated load: counter D pin and ~50 um of wire
+cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wire
+
+* --- known latch pattern: 5 uA into one node of each latch (about 50 mV of offset at the node,
+* far beyond mismatch), so the pattern does not depend on the sample
+
+if0_0 0 xdut.xcore.xb0.xa.qb0 dc 5u
+if0_1 0 xdut.xcore.xb0.xa.q1 dc 5u
+if0_2 0 xdut.xcore.xb0.xa.q2 dc 5u
+if0_3 0 xdut.xcore.xb0.xa.q3 dc 5u
+if0_4 0 xdut.xcore.xb0.xa.q4 dc 5u
+if0_5 0 xdut.xcore.xb0.xa.q5 dc 5u
+if0_6 0 xdut.xcore.xb0.xa.q6 dc 5u
+if0_7 0 xdut.xcore.xb0.xa.q7 dc 5u
+if0_8 0 xdut.xcore.xb0.xa.q8 dc 5u
+if0_9 0 xdut.xcore.xb0.xa.q9 dc 5u
+if0_10 0 xdut.xcore.xb0.xa.q10 dc 5u
+if0_11 0 xdut.xcore.xb0.xa.q11 dc 5u
+if0_12 0 xdut.xcore.xb0.xa.q12 dc 5u
+if0_13 0 xdut.xcore.xb0.xa.q13 dc 5u
+if0_14 0 xdut.xcore.xb0.xa.q14 dc 5u
+if0_15 0 xdut.xcore.xb0.xa.q15 dc 5u
+if1_0 0 xdut.xcore.xb1.xa.q0 dc 5u
+if1_1 0 xdut.xcore.xb1.xa.q1 dc 5u
+if1_2 0 xdut.xcore.xb1.xa.q2 dc 5u
+if1_3 0 xdut.xcore.xb1.xa.q3 dc 5u
+if1_4 0 xdut.xcore.xb1.xa.q4 dc 5u
+if1_5 0 xdut.xcore.xb1.xa.q5 dc 5u
+if1_6 0 xdut.xcore.xb1.xa.q6 dc 5u
+if1_7 0 xdut.xcore.xb1.xa.q7 dc 5u
+if1_8 0 xdut.xcore.xb1.xa.q8 dc 5u
+if1_9 0 xdut.xcore.xb1.xa.q9 dc 5u
+if1_10 0 xdut.xcore.xb1.xa.q10 dc 5u
+if1_11 0 xdut.xcore.xb1.xa.q11 dc 5u
+if1_12 0 xdut.xcore.xb1.xa.q12 dc 5u
+if1_13 0 xdut.xcore.xb1.xa.q13 dc 5u
+if1_14 0 xdut.xcore.xb1.xa.q14 dc 5u
+if1_15 0 xdut.xcore.xb1.xa.q15 dc 5u
+if2_0 0 xdut.xcore.xb2.xa.q0 dc 5u
+if2_1 0 xdut.xcore.xb2.xa.q1 dc 5u
+if2_2 0 xdut.xcore.xb2.xa.q2 dc 5u
+if2_3 0 xdut.xcore.xb2.xa.q3 dc 5u
+if2_4 0 xdut.xcore.xb2.xa.q4 dc 5u
+if2_5 0 xdut.xcore.xb2.xa.q5 dc 5u
+if2_6 0 xdut.xcore.xb2.xa.q6 dc 5u
+if2_7 0 xdut.xcore.xb2.xa.q7 dc 5u
+if2_8 0 xdut.xcore.xb2.xa.q8 dc 5u
+if2_9 0 xdut.xcore.xb2.xa.q9 dc 5u
+if2_10 0 xdut.xcore.xb2.xa.q10 dc 5u
+if2_11 0 xdut.xcore.xb2.xa.q11 dc 5u
+if2_12 0 xdut.xcore.xb2.xa.q12 dc 5u
+if2_13 0 xdut.xcore.xb2.xa.q13 dc 5u
+if2_14 0 xdut.xcore.xb2.xa.q14 dc 5u
+if2_15 0 xdut.xcore.xb2.xa.q15 dc 5u
+if3_0 0 xdut.xcore.xb3.xa.q0 dc 5u
+if3_1 0 xdut.xcore.xb3.xa.q1 dc 5u
+if3_2 0 xdut.xcore.xb3.xa.q2 dc 5u
+if3_3 0 xdut.xcore.xb3.xa.q3 dc 5u
+if3_4 0 xdut.xcore.xb3.xa.q4 dc 5u
+if3_5 0 xdut.xcore.xb3.xa.q5 dc 5u
+if3_6 0 xdut.xcore.xb3.xa.q6 dc 5u
+if3_7 0 xdut.xcore.xb3.xa.q7 dc 5u
+if3_8 0 xdut.xcore.xb3.xa.q8 dc 5u
+if3_9 0 xdut.xcore.xb3.xa.q9 dc 5u
+if3_10 0 xdut.xcore.xb3.xa.q10 dc 5u
+if3_11 0 xdut.xcore.xb3.xa.q11 dc 5u
+if3_12 0 xdut.xcore.xb3.xa.q12 dc 5u
+if3_13 0 xdut.xcore.xb3.xa.q13 dc 5u
+if3_14 0 xdut.xcore.xb3.xa.q14 dc 5u
+if3_15 0 xdut.xcore.xb3.xa.q15 dc 5u
+if4_0 0 xdut.xcore.xb4.xa.q0 dc 5u
+if4_1 0 xdut.xcore.xb4.xa.q1 dc 5u
+if4_2 0 xdut.xcore.xb4.xa.q2 dc 5u
+if4_3 0 xdut.xcore.xb4.xa.q3 dc 5u
+if4_4 0 xdut.xcore.xb4.xa.q4 dc 5u
+if4_5 0 xdut.xcore.xb4.xa.q5 dc 5u
+if4_6 0 xdut.xcore.xb4.xa.q6 dc 5u
+if4_7 0 xdut.xcore.xb4.xa.q7 dc 5u
+if4_8 0 xdut.xcore.xb4.xa.q8 dc 5u
+if4_9 0 xdut.xcore.xb4.xa.q9 dc 5u
+if4_10 0 xdut.xcore.xb4.xa.q10 dc 5u
+if4_11 0 xdut.xcore.xb4.xa.q11 dc 5u
+if4_12 0 xdut.xcore.xb4.xa.q12 dc 5u
+if4_13 0 xdut.xcore.xb4.xa.q13 dc 5u
+if4_14 0 xdut.xcore.xb4.xa.q14 dc 5u
+if4_15 0 xdut.xcore.xb4.xa.q15 dc 5u
+if5_0 0 xdut.xcore.xb5.xa.q0 dc 5u
+if5_1 0 xdut.xcore.xb5.xa.q1 dc 5u
+if5_2 0 xdut.xcore.xb5.xa.q2 dc 5u
+if5_3 0 xdut.xcore.xb5.xa.q3 dc 5u
+if5_4 0 xdut.xcore.xb5.xa.q4 dc 5u
+if5_5 0 xdut.xcore.xb5.xa.q5 dc 5u
+if5_6 0 xdut.xcore.xb5.xa.q6 dc 5u
+if5_7 0 xdut.xcore.xb5.xa.q7 dc 5u
+if5_8 0 xdut.xcore.xb5.xa.q8 dc 5u
+if5_9 0 xdut.xcore.xb5.xa.q9 dc 5u
+if5_10 0 xdut.xcore.xb5.xa.q10 dc 5u
+if5_11 0 xdut.xcore.xb5.xa.q11 dc 5u
+if5_12 0 xdut.xcore.xb5.xa.q12 dc 5u
+if5_13 0 xdut.xcore.xb5.xa.q13 dc 5u
+if5_14 0 xdut.xcore.xb5.xa.q14 dc 5u
+if5_15 0 xdut.xcore.xb5.xa.q15 dc 5u
+if6_0 0 xdut.xcore.xb6.xa.q0 dc 5u
+if6_1 0 xdut.xcore.xb6.xa.q1 dc 5u
+if6_2 0 xdut.xcore.xb6.xa.q2 dc 5u
+if6_3 0 xdut.xcore.xb6.xa.q3 dc 5u
+if6_4 0 xdut.xcore.xb6.xa.q4 dc 5u
+if6_5 0 xdut.xcore.xb6.xa.q5 dc 5u
+if6_6 0 xdut.xcore.xb6.xa.q6 dc 5u
+if6_7 0 xdut.xcore.xb6.xa.q7 dc 5u
+if6_8 0 xdut.xcore.xb6.xa.q8 dc 5u
+if6_9 0 xdut.xcore.xb6.xa.q9 dc 5u
+if6_10 0 xdut.xcore.xb6.xa.q10 dc 5u
+if6_11 0 xdut.xcore.xb6.xa.q11 dc 5u
+if6_12 0 xdut.xcore.xb6.xa.q12 dc 5u
+if6_13 0 xdut.xcore.xb6.xa.q13 dc 5u
+if6_14 0 xdut.xcore.xb6.xa.q14 dc 5u
+if6_15 0 xdut.xcore.xb6.xa.q15 dc 5u
+if7_0 0 xdut.xcore.xb7.xa.q0 dc 5u
+if7_1 0 xdut.xcore.xb7.xa.q1 dc 5u
+if7_2 0 xdut.xcore.xb7.xa.q2 dc 5u
+if7_3 0 xdut.xcore.xb7.xa.q3 dc 5u
+if7_4 0 xdut.xcore.xb7.xa.q4 dc 5u
+if7_5 0 xdut.xcore.xb7.xa.q5 dc 5u
+if7_6 0 xdut.xcore.xb7.xa.q6 dc 5u
+if7_7 0 xdut.xcore.xb7.xa.q7 dc 5u
+if7_8 0 xdut.xcore.xb7.xa.q8 dc 5u
+if7_9 0 xdut.xcore.xb7.xa.q9 dc 5u
+if7_10 0 xdut.xcore.xb7.xa.q10 dc 5u
+if7_11 0 xdut.xcore.xb7.xa.q11 dc 5u
+if7_12 0 xdut.xcore.xb7.xa.q12 dc 5u
+if7_13 0 xdut.xcore.xb7.xa.q13 dc 5u
+if7_14 0 xdut.xcore.xb7.xa.q14 dc 5u
+if7_15 0 xdut.xcore.xb7.xa.q15 dc 5u
+.save v(vdd) v(xdut.ck_ff) v(xdut.d_rnd) v(xdut.d_obs) v(xdut.visl)
+* KLU: the sparse default takes several times longer on the ~4,000 devices of the macro
+.options klu
+.tran 0.1n 1450n 0 2n
+.control
+let hold = 1
+let setup = 1
+let code = 0
+while code < 8
+  run
+  let vv = v(vdd)[0]
+  let th = 0.5*vv
+  let tlo = 0.1*vv
+  let thi = 0.9*vv
+  let k = 1
+  while k <= 3
+    meas tran tck when v(xdut.ck_ff)=$&th rise=$&k
+    meas tran hr when v(xdut.d_rnd)=$&thi fall=$&k
+    meas tran ho when v(xdut.d_obs)=$&tlo rise=$&k
+    meas tran sr when v(xdut.d_rnd)=$&th rise=$&k
+    meas tran so when v(xdut.d_obs)=$&th fall=$&k
+    if hr - tck < hold
+      let hold = hr - tck
+    end
+    if ho - tck < hold
+      let hold = ho - tck
+    end
+    if tck - sr < setup
+      let setup = tck - sr
+    end
+    if tck - so < setup
+      let setup = tck - so
+    end
+    let k = k + 1
+  end
+  meas tran visl find v(xdut.visl) at=150n
+  let hold_ps_code = hold*1e12
+  echo code $&code: island $&visl V, worst hold so far $&hold_ps_code ps
+  alter vtrim0 dc = $&vv
+  alter vtrim1 dc = $&vv
+  alter vtrim2 dc = $&vv
+  let code = code + 7
+end
+let hold_ps = hold*1e12
+let setup_ns = setup*1e9
+print hold_ps setup_ns
+.endc
+.end
