@@ -111,8 +111,18 @@ let res = vector(6)
 let edge = 0
 save v(q4x) v(isl)
 * conditions: 0 SEL=4, 1 SEL=5, 2 SEL=12, 3 SEL=12 partner 0, 4 SEL=12 partner 1, 5 SEL=12 + in_na
-let c = 0
-while c < 6
+* Condition 2 (the reference) is bisected first over +-20 ps (15 steps, 1.2 fs); each other one over
+* the reference +-0.5 ps, after checking that the bracket's ends resolve opposite ways (9 steps, 2 fs).
+let order = vector(6)
+let order[0] = 2
+let order[1] = 0
+let order[2] = 1
+let order[3] = 3
+let order[4] = 4
+let order[5] = 5
+let k = 0
+while k < 6
+  let c = order[k]
   let sv0 = 0
   let sv2 = 1
   let sv3 = 1
@@ -139,15 +149,38 @@ while c < 6
   alterparam s3 = $&sv3
   alterparam nsk = $&nk
   alterparam iinj = $&ij
-  let lo = -20e-12
-  let hi = 20e-12
+  if k = 0
+    let lo = -20e-12
+    let hi = 20e-12
+    let nit = 15
+  else
+    let lo = res[2]*1e-12 - 0.5e-12
+    let hi = res[2]*1e-12 + 0.5e-12
+    let nit = 9
+    alterparam skew = $&lo
+    reset
+    tran 10p 3.5n 0 20p
+    meas tran qend find v(q4x) at=3.4n
+    if qend < 0.475
+      let edge = 1
+    end
+    destroy all
+    alterparam skew = $&hi
+    reset
+    tran 10p 3.5n 0 20p
+    meas tran qend find v(q4x) at=3.4n
+    if qend > 0.475
+      let edge = 1
+    end
+    destroy all
+  end
   let it = 0
-  while it < 15
+  while it < nit
     let mid = (lo + hi)/2
     alterparam skew = $&mid
     reset
-    tran 5p 4.5n 0 5p
-    meas tran qend find v(q4x) at=4.4n
+    tran 10p 3.5n 0 20p
+    meas tran qend find v(q4x) at=3.4n
     if qend > 0.475
       let lo = mid
     else
@@ -157,17 +190,19 @@ while c < 6
     let it = it + 1
   end
   let res[c] = (lo + hi)/2*1e12
-  if hi > 19.9e-12
-    let edge = 1
+  if k = 0
+    if hi > 19.9e-12
+      let edge = 1
+    end
+    if lo < -19.9e-12
+      let edge = 1
+    end
   end
-  if lo < -19.9e-12
-    let edge = 1
-  end
-  let c = c + 1
+  let k = k + 1
 end
-* a balance skew outside +-20 ps leaves its bracket at the range end: print nothing then
+* a balance skew outside its bracket: print nothing then
 if edge > 0
-  echo balance: a balance skew lies outside +-20 ps, no figures
+  echo balance: a balance skew lies outside its bracket, no figures
   quit 1
 end
 let bal_sel_j_ps = res[0]

@@ -35,7 +35,7 @@
 * --- ridge_regulator with a Tian probe between the OTA output (gmga) and the Gm gate (gmg) ---
 .subckt reg_tian VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 VISL vin=0 iin=0
 xrf  VREF vrf  VSS rhigh w=0.5u l=617.5u m=1
-xcf  vrf  VSS  cap_cmim w=70.7u l=70.7u m=1
+xcf  vrf  VSS  cap_cmim w=65.8u l=65.8u m=1
 xota vrf fb gmga IBIAS VDDA VSS ridge_ota
 xdiv VISL fb t0 t0b t1 t1b t2 t2b VSS ridge_divider
 xs0  TRIM0 t0 t0b VDD VDDA VSS ridge_hvshift
@@ -82,6 +82,9 @@ xchk1 vdda vdd 0 vref ib2 0 0 0 vc1 ridge_regulator
 xchk2 vdda vdd 0 vref ib3 0 0 0 vc2 reg_tian vin=0 iin=0
 rc1  vc1 0 30k
 rc2  vc2 0 30k
+
+* KLU: the sparse solver takes about twice as long on the core's 4,000 devices (no .noise here)
+.options klu
 
 .control
 set num_threads=1

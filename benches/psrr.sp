@@ -51,6 +51,9 @@ rs0  nh0 0 1e12
 xrh7 isl nh7 0 rppd w=2u l=134u m=1
 rs7  nh7 0 1e12
 
+* KLU: the sparse solver takes about twice as long on the core's 4,000 devices (no .noise here)
+.options klu
+
 .control
 set num_threads=1
 let psw = 1000

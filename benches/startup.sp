@@ -7,7 +7,7 @@
 *   lv_max_v   largest voltage on an lv device terminal (the core rail and the island), all cases
 *   hv_max_v   largest voltage on an hv device terminal (the analog rail and the regulator's nodes)
 * Cases, one transient each (alterparam/reset), 30 us of set-up, the event at 30 us (case 1: the end of
-* the VDDA ramp), then 100 us (170 us for case 3, whose reference low-pass alone takes up to 80 us):
+* the VDDA ramp), then 100 us (170 us for case 3, whose reference low-pass alone takes up to 70 us):
 *   1 VDDA ramp 0 -> vdda in 10 us, bias, reference and VDD present, code 7
 *   2 IBIAS late: rail up, no bias current until 30 us (the Gm-gate pull-down must hold VISL low), code 7
 *   3 VREF late: reference steps 0 -> 0.6 V at 30 us, code 7

@@ -5,13 +5,18 @@ Ridge tau: regeneration time constant of one latch inside its array, all eight b
 * so the island droops as it does in the macro on the rising edge.
 * The test bank is ridge_bank rebuilt with split clocks from its inner levels: ridge_bank_ckbuf,
 * ridge_array16 and ridge_bank_trees (every tree on the taps).
-* Island: code 0 (0.95 V) from a bench supply through 100 ohm into the island capacitance of the
-* regulator (11 cap_cmim, as in ridge_regulator) and the banks' MOS decoupling: on the ns scale of the
-* edge the capacitance, not the loop, supplies the charge. Without mismatch (the row runs no samples)
-* the other latches resolve late or sit metastable; their current is part of the droop.
+* Island: ridge_regulator at code 0 (TRIM = 000), from VDDA = {vdda}, VREF 0.6 V through 1 kohm and
+* 2 uA drawn from IBIAS; on the ns scale of the edge its cap_cmim and the banks' MOS decoupling supply
+* the charge. Without mismatch (the row runs no samples) the other latches resolve late or sit
+* metastable; their current is part of the droop. Clock levels and thresholds follow the island
+* voltage that the regulator makes (visl_v, printed).
 * Delay: SN5 edge (50%) to T1(Q5) crossing VISL/2. tau_ps = -d(delay)/d(ln skew), least squares over
 * skews 1..100 ps. Also printed: tau_small_ps (slope over 1..10 ps, nearest the small-signal value)
 * and droop_mv, the island's fall on the rising edge.
+.include circuit/ridge_hvshift.spice
+.include circuit/ridge_divider.spice
+.include circuit/ridge_ota.spice
+.include circuit/ridge_regulator.spice
 .include circuit/ridge_latch.spice
 .include circuit/ridge_tap.spice
 .include circuit/ridge_xor2.spice
@@ -20,10 +25,16 @@ Ridge tau: regeneration time constant of one latch inside its array, all eight b
 .include circuit/ridge_bank.spice
 
 .param visl=0.95 skew=10p t0=1.5n tedge=80p
-* --- island
-Vsup vsup 0 {visl}
-Rsup vsup isl 100
-xcl isl 0 cap_cmim w=100u l=100u m=11
+* --- island: the regulator at code 0
+Vdda vdda_s 0 {vdda}
+Rdda vdda_s vdda 1
+Vdd vdd_s 0 {vdd}
+Rdd vdd_s vdd 1
+Vref vref_s 0 0.6
+Rref vref_s vref 1k
+Ibias ibias 0 2u
+Rtr tr 0 1k
+xreg vdda vdd 0 vref ibias tr tr tr isl ridge_regulator
 * --- top clock tree: the bench drives the tree net through 100 ohm, 80 ps edges, high from t0
 Vck ck_s 0 pwl(0 0 1n 0 {1n+tedge} {visl})
 Rck ck_s ckt 100
@@ -61,15 +72,22 @@ XMDEC isl 0 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=25   ; the bank's MOS decoupling,
 .control
 set num_threads=1
 save v(isl) v(ckl) v(sn5) v(qx5)
+let thr = vector(2)
 * align latch 5's SN with the bank net: find the bank net's 50% time first
 tran 5p 2.5n 0 5p
-meas tran tck when v(ckl)=0.475 rise=1
-meas tran tck1 when v(ckl)=0.095 rise=1
-meas tran tck9 when v(ckl)=0.855 rise=1
+meas tran visl_v find v(isl) at=0.9n
+let vh = visl_v/2
+let v1 = visl_v/10
+let v9 = visl_v*0.9
+meas tran tck when v(ckl)=$&vh rise=1
+meas tran tck1 when v(ckl)=$&v1 rise=1
+meas tran tck9 when v(ckl)=$&v9 rise=1
 let te = (tck9 - tck1)/0.8
 let t0n = tck - te/2
 alterparam t0 = $&t0n
 alterparam tedge = $&te
+alterparam visl = $&visl_v
+let thr[0] = vh
 let edge_ps = te*1e12
 echo aligned: bank net 0-100% edge $&edge_ps ps
 destroy all
@@ -89,8 +107,9 @@ while i < 7
   alterparam skew = $&scur
   reset
   tran 10p 4n 0 20p
-  meas tran tsn when v(sn5)=0.475 rise=1
-  meas tran tq when v(qx5)=0.475 rise=1
+  let hv = thr[0]
+  meas tran tsn when v(sn5)=$&hv rise=1
+  meas tran tq when v(qx5)=$&hv rise=1
   let dl[i] = tq - tsn
   if i = 3
     meas tran vpre find v(isl) at=0.9n
@@ -107,5 +126,7 @@ let tau_ps = -1e12*(mean(x*dl) - mean(x)*mean(dl))/(mean(x*x) - mean(x)*mean(x))
 let tau_small_ps = 1e12*(dl[0] - dl[3])/ln(10)
 let droop_mv = droopv[0]
 print tau_ps tau_small_ps droop_mv
+let visl_v = thr[0]*2
+print visl_v
 .endc
 .end

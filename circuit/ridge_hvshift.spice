@@ -5,7 +5,7 @@
 * the whole of VDDA (3.6 V at worst), so the pull-ups are current-limited by their length.
 * Defined state while VDD is absent: a detector on VDD turns on a pull-down of Y, so the bit reads 0
 * (Y low, YB high) and one divider tap is always selected, whatever the order of the rails.
-* Static current: the detector's weak pull-up, 0.1-0.4 uA from VDDA while VDD is present.
+* Static current: the detector's weak pull-up, 0.2-0.5 uA from VDDA while VDD is present.
 *
 * Ports: A Y YB VDD VDDA VSS
 .subckt ridge_hvshift A Y YB VDD VDDA VSS
@@ -19,7 +19,7 @@ xn2  Y   AB  VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1 m=1      ; as xn1
 xp1  YB  Y   VDDA VDDA sg13_hv_pmos w=0.35u l=8u ng=1 m=1      ; W/L 1/23: a few uA at Vsg = 3.6 V, the ratio the pull-downs must beat
 xp2  Y   YB  VDDA VDDA sg13_hv_pmos w=0.35u l=8u ng=1 m=1      ; as xp1
 * --- core-rail detector and default state
-xpd  det VDD VDDA VDDA sg13_hv_pmos w=0.35u l=40u ng=1 m=1     ; weak pull-up, gate on VDD: 0.1-0.4 uA while VDD is up, on while it is absent
+xpd  det VDD VDDA VDDA sg13_hv_pmos w=0.35u l=40u ng=1 m=1     ; weak pull-up, gate on VDD: 0.2-0.5 uA while VDD is up, on while it is absent
 xnd  det VDD VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1         ; pulls det low once VDD passes about 0.6 V; many times xpd
 xny  Y   det VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; holds Y low while det is high (VDD absent); beats the length-limited xp2
 .ends ridge_hvshift

@@ -28,6 +28,6 @@ xnf2 nf1  dis VSS  VSS  sg13_hv_nmos w=0.35u l=40u ng=1 m=1  ; second half of th
 xpi  dis  en  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1  ; inverter en -> dis, small: drives three gates
 xni  dis  en  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1  ; inverter en -> dis
 xcpo VDDA dis cap_cmim w=12u l=12u m=1                       ; 0.22 pF: dis rides up with a rail ramp, so the detector starts in the no-bias state
-xcen en   VSS cap_cmim w=12u l=12u m=1                       ; 0.22 pF: holds en down against xpd's ~15 fF of junction and overlap to the rail
+xcen en   VSS cap_cmim w=12u l=12u m=1                       ; 0.22 pF: holds en down against xpd's junction and overlap capacitance to the rail (estimated ~15 fF)
 xnpd OUT  dis VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; Gm-gate pull-down while the bias is absent; small, adds < 2 fF to OUT
 .ends ridge_ota

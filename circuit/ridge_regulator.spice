@@ -1,19 +1,21 @@
 * ridge_regulator: the island supply VISL = 0.95 V + k x 35.7 mV (k = TRIM[2:0]) from VDDA.
 * (Ridge architecture: block diagram; Design decisions: Loop, Rejection, Start-up and mode changes,
 * Device voltages, Trim switches.)
-*   VREF -> rhigh/cap_cmim low-pass (15 us) -> ridge_ota (+); divider tap -> ridge_ota (-)
+*   VREF -> rhigh/cap_cmim low-pass (13 us) -> ridge_ota (+); divider tap -> ridge_ota (-)
 *   ridge_ota -> hv NMOS Gm with rhigh source resistor -> hv PMOS diode -> hv PMOS pass x20 -> VISL
 * The island capacitance (cap_cmim here, plus the banks' MOS decoupling) is the dominant pole.
 * The pass gate hangs on a diode to VDDA, so VDDA moves its source and gate together (rejection).
 * Only hv devices touch VDDA; the lv devices of ridge_hvshift see VDD only (review F6).
 * Quiescent from VDDA besides the island current: bias 2 uA, tail 2 uA, Gm branch I_isl/20,
-* shifter detectors 0.3-1.2 uA; the divider's 1.2-1.5 uA is part of the island current.
+* shifter detectors 0.7-1.5 uA for the three; the divider's 1.2-1.5 uA is part of the island current.
 *
 * Ports: VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 VISL
 .subckt ridge_regulator VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 VISL
-* --- reference low-pass (review F9): 2 MOhm x 7.5 pF = 15 us typical, 10.1-20.6 us over bcs/wcs
+* --- reference low-pass (review F9): 2 MOhm x 6.5 pF = 13 us typical, 8.8-17.9 us over bcs/wcs; the
+* product of rhigh and cap_cmim spreads 2:1 over their corners, so 10-20 us cannot hold at both ends:
+* the low end keeps the 2% settling after a late reference (3.9 tau) at 70 us at wcs, under 100 us
 xrf  VREF vrf  VSS rhigh w=0.5u l=617.5u m=1          ; 2.0 MOhm (3.238 kOhm/um at 0.5 um)
-xcf  vrf  VSS  cap_cmim w=70.7u l=70.7u m=1           ; 7.5 pF
+xcf  vrf  VSS  cap_cmim w=65.8u l=65.8u m=1           ; 6.5 pF
 * --- error amplifier: reference on (+), divider tap on (-); the bias diode sits on the IBIAS pin
 xota vrf fb gmg IBIAS VDDA VSS ridge_ota
 * --- divider and trim mux
