@@ -23,7 +23,7 @@ Ridge balance: balance skew of one latch against the observe select and its XOR 
 Vsup vsup 0 {visl}
 Rsup vsup isl 100
 xcl isl 0 cap_cmim w=100u l=100u m=2
-XMDEC isl 0 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=25   ; the bank's MOS decoupling, as in ridge_bank
+XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=40   ; the bank's MOS decoupling, as in ridge_bank
 * --- bank clock: bench edge through 100 ohm into the bank's own clock buffer
 Vck ck_s 0 pwl(0 0 {t0-150p} 0 {t0-150p+tedge} {visl})
 Rck ck_s ck 100
@@ -88,7 +88,7 @@ xngb nbo nd0 nisl 0 nisl 0 ridge_tgate
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-let inj = vector(1)
+let inj = vector(2)
 * --- noise unit: in_na as in the noise bench
 ac dec 20 1k 100G
 let zm = mag(v(nq))

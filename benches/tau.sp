@@ -66,7 +66,7 @@ xt qx0 qx1 qx2 qx3 qx4 qx5 qx6 qx7 qx8 qx9 qx10 qx11 qx12 qx13 qx14 qx15
 + bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7 bx8 bx9 bx10 bx11 bx12 bx13 bx14 bx15
 + bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bo8 bo9 bo10 bo11 bo12 bo13 bo14 bo15
 + par0 obs0 0 isl 0 isl 0 isl 0 isl isl 0 ridge_bank_trees
-XMDEC isl 0 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=25   ; the bank's MOS decoupling, as in ridge_bank
+XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=40   ; the bank's MOS decoupling, as in ridge_bank
 
 .options method=gear reltol=1e-4
 .control
