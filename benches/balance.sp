@@ -111,8 +111,9 @@ let res = vector(6)
 let edge = 0
 save v(q4x) v(isl)
 * conditions: 0 SEL=4, 1 SEL=5, 2 SEL=12, 3 SEL=12 partner 0, 4 SEL=12 partner 1, 5 SEL=12 + in_na
-* Condition 2 (the reference) is bisected first over +-20 ps (15 steps, 1.2 fs); each other one over
-* the reference +-0.5 ps, after checking that the bracket's ends resolve opposite ways (9 steps, 2 fs).
+* Condition 2 (the reference) is bisected first over +-20 ps (15 steps, 1.2 fs); conditions 0, 1, 3
+* and 4 over the reference +-0.5 ps (9 steps, 2 fs), condition 5 over the reference +-20 ps (15 steps),
+* each after checking that its bracket's ends resolve opposite ways.
 let order = vector(6)
 let order[0] = 2
 let order[1] = 0
@@ -153,10 +154,18 @@ while k < 6
     let lo = -20e-12
     let hi = 20e-12
     let nit = 15
-  else
-    let lo = res[2]*1e-12 - 0.5e-12
-    let hi = res[2]*1e-12 + 0.5e-12
-    let nit = 9
+  end
+  if k = 5
+    let lo = res[2]*1e-12 - 20e-12
+    let hi = res[2]*1e-12 + 20e-12
+    let nit = 15
+  end
+  if k > 0
+    if k < 5
+      let lo = res[2]*1e-12 - 0.5e-12
+      let hi = res[2]*1e-12 + 0.5e-12
+      let nit = 9
+    end
     alterparam skew = $&lo
     reset
     tran 10p 3.5n 0 20p

@@ -1,7 +1,8 @@
 Ridge power: 2 clocks settling + 8 measured at 2.5 MHz, island code 7
 * Whole macro on transistors from its DC point with CLK low, highest island code. Power is the
-* average over 8 whole periods of the current from both rails times their voltage. The island
-* current is the pass device's drain current (the regulator's output device, xdut.xreg.xpas).
+* average over 8 whole periods of the current from both rails times their voltage; the VDDA and
+* VDD currents are printed beside it. The island current itself (the pass device's drain current)
+* is not printed yet: it needs a device probe inside the regulator.
 
 * circuit files, leaf first
 .include circuit/ridge_latch.spice

@@ -13,8 +13,9 @@ xreg VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 visl ridge_regulator
 * --- clocks (core rail)
 * sampling clock: one inverter, so the rising-edge flip-flops capture at the falling CLK edge
 xckinv ck_ff CLK VDD VSS sg13g2_inv_1
-* island clock: two 4-stage delay cells in series, >= 1 ns at the fastest crossing (ff, VDD 1.32 V)
-* so that the reset of the latches cannot reach D within the flip-flops' hold window (F7)
+* island clock: two kit 4-stage delay cells in series (inner stages 0.5 um long), aimed at >= 1 ns at
+* the fastest crossing, so that the reset of the latches reaches D only after the flip-flops' hold
+* window (F7); the hold bench measures the margin from the flip-flops' clock pin to D
 xdly1 ck_d1 CLK VDD VSS sg13g2_dlygate4sd3_1
 xdly2 ck_isl ck_d1 VDD VSS sg13g2_dlygate4sd3_1
 * --- latch core on the island
