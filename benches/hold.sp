@@ -1,5 +1,5 @@
 Ridge hold: sampling edge against the latch reset at codes 0 and 7, 3 clocks each
-* Whole macro on transistors from its DC point with CLK low (review F7). The latches are set by
+* Whole macro on transistors from initial conditions with CLK low (review F7). The latches are set by
 * bench currents to a known pattern: latch 0 of bank 0 resolves Q = 0, all others Q = 1. So the
 * parity is 1 in evaluate and 0 in reset (128 ones), and OBS (latch 0 selected) is 0 in evaluate and
 * 1 in reset: both D pins change on every edge, at reset through the whole parity and observe paths.
@@ -22,7 +22,7 @@ Ridge hold: sampling edge against the latch reset at codes 0 and 7, 3 clocks eac
 .include circuit/ridge_lshift.spice
 .include circuit/ridge_top.spice
 
-* --- rails and references (the island starts at its DC point: no settling run)
+* --- rails and references (the island starts at its operating point: no settling run)
 vvdda vdda 0 {vdda}
 vvdd vdd 0 {vdd}
 vvref vref_s 0 0.6
@@ -33,12 +33,13 @@ iibias ibias 0 2u              ; the bench draws 2 uA out of the IBIAS diode
 vclk clk_s 0 pulse(0 {vdd} 200n 100p 100p 199.9n 400n)
 rclk clk_s clk 50
 
-* --- island code 0: static TRIM levels through 1 kohm
-vtrim0 trim0_s 0 0
+* --- island code hold_code (0, then 7): static TRIM levels through 1 kohm
+.param hold_code = 0
+vtrim0 trim0_s 0 {vdd*hold_code/7}
 rtrim0 trim0_s trim0 1k
-vtrim1 trim1_s 0 0
+vtrim1 trim1_s 0 {vdd*hold_code/7}
 rtrim1 trim1_s trim1 1k
-vtrim2 trim2_s 0 0
+vtrim2 trim2_s 0 {vdd*hold_code/7}
 rtrim2 trim2_s trim2 1k
 
 * --- observe select, static: latch 0
@@ -199,7 +200,18 @@ if7_15 xdut.xcore.xb7.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
 .save v(vdd) v(xdut.ck_ff) v(xdut.d_rnd) v(xdut.d_obs) v(xdut.visl)
 * KLU: the sparse default takes several times longer on the ~4,000 devices of the macro
 .options klu
-.tran 0.1n 1450n 0 2n
+* --- start from initial conditions: the whole macro's DC point does not converge (design notes:
+* whole-macro operating point). The island and the regulator's internal nodes start at the
+* regulator's operating point for the code, every other node at 0 V; the core charges from the
+* island long before the first clock edge at 200 ns.
+.param visl_ic = {0.9602 + hold_code*0.0357}
+.ic v(xdut.visl)={visl_ic} v(xdut.xreg.xcl.1)={visl_ic} v(xdut.xreg.xdiv.xcff.1)={visl_ic}
++ v(xdut.xreg.fb)=0.606 v(xdut.xreg.gmg)=0.551 v(xdut.xreg.gs)=0.0105 v(xdut.xreg.pg)={vdda-0.639}
++ v(xdut.xreg.vrf)=0.6 v(xdut.xreg.xcf.1)=0.6 v(vref)=0.6 v(xdut.xreg.xota.d1)=0.659
++ v(xdut.xreg.xota.tail)={vdda-1.443} v(xdut.xreg.xota.nf1)={vdda-1.919} v(xdut.xreg.xota.en)={vdda}
++ v(xdut.xreg.xota.dis)=0 v(xdut.xreg.xota.xcen.1)={vdda} v(xdut.xreg.xota.xcpo.1)={vdda}
++ v(ibias)={vdda-1.188}
+.tran 0.1n 1450n 0 2n uic
 .control
 let hold = 1
 let setup = 1
@@ -234,9 +246,8 @@ while code < 8
   meas tran visl find v(xdut.visl) at=150n
   let hold_ps_code = hold*1e12
   echo code $&code: island $&visl V, worst hold so far $&hold_ps_code ps
-  alter vtrim0 dc = $&vv
-  alter vtrim1 dc = $&vv
-  alter vtrim2 dc = $&vv
+  alterparam hold_code = 7
+  reset
   let code = code + 7
 end
 let hold_ps = hold*1e12
