@@ -198,7 +198,7 @@ if7_13 xdut.xcore.xb7.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
 if7_14 xdut.xcore.xb7.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
 if7_15 xdut.xcore.xb7.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
 .save v(vdd) v(xdut.ck_ff) v(xdut.d_rnd) v(xdut.d_obs) v(xdut.visl)
-* KLU: the sparse default takes several times longer on the ~4,000 devices of the macro
+* KLU: the sparse default takes several times longer on the ~6,000 transistors of the macro
 .options klu
 * --- start from initial conditions: the whole macro's DC point does not converge (design notes:
 * whole-macro operating point). The island and the regulator's internal nodes start at the
@@ -224,11 +224,11 @@ while code < 8
   let thi = 0.9*vv
   let k = 1
   while k <= 3
-    meas tran tck when v(xdut.ck_ff)=$&th rise=$&k
-    meas tran hr when v(xdut.d_rnd)=$&thi fall=$&k
-    meas tran ho when v(xdut.d_obs)=$&tlo rise=$&k
-    meas tran sr when v(xdut.d_rnd)=$&th rise=$&k
-    meas tran so when v(xdut.d_obs)=$&th fall=$&k
+    meas tran tck when v(xdut.ck_ff)=$&th rise=$&k td=100n
+    meas tran hr when v(xdut.d_rnd)=$&thi fall=$&k td=100n
+    meas tran ho when v(xdut.d_obs)=$&tlo rise=$&k td=100n
+    meas tran sr when v(xdut.d_rnd)=$&th rise=$&k td=100n
+    meas tran so when v(xdut.d_obs)=$&th fall=$&k td=100n
     if hr - tck < hold
       let hold = hr - tck
     end

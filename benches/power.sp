@@ -137,8 +137,8 @@ vpace pace 0 pwl(0 0 200.50n 0 200.58n 0 200.66n 0 200.74n 0 200.82n 0 200.90n 0
 + 4002.90n 0 4002.98n 0 4003.06n 0 4003.14n 0 4003.22n 0 4003.30n 0 4003.38n 0 4003.46n 0)
 rpace pace 0 1meg
 
-.save v(xdut.visl) i(vvdda) i(vvdd)
-* KLU: the sparse default takes several times longer on the ~4,000 devices of the macro
+.save v(xdut.visl) i(vvdda) i(vvdd) v(vdda) v(vdd)
+* KLU: the sparse default takes several times longer on the ~6,000 transistors of the macro
 .options klu
 * --- start from initial conditions (Ridge architecture, Benches: "heavy runs start from .ic").
 * The DC point of the whole macro does not converge (design notes: whole-macro operating point), so

@@ -15,11 +15,11 @@ this commit (its report: build/signoff/ridge/report.json).
 | F2 | Code-by-code model draws invent trim gain; a shared clock net makes skew unmeasurable | pins: SN and RN are separate pins of ridge_latch and ridge_array16, tied in ridge_bank; the model tests come with the model | pins done (circuit); the model and its tests are not built (signoff/pending) |
 | F3 | .ac benches can't see "all latches switching"; CLK high parks the latches metastable | `loop` and `psrr` hold CLK low with the whole ridge_core at rest as the light load, and add a kit rppd resistor for the heavy end (≈70 uA); both print the island current at each operating point | scratch tt/ss/ff: light end 1.09/0.024/30.7 uA, heavy end 67.0/59.8/102 uA at code 0. The transient cross-checks (clock-start step, 100 kHz sine) are not built |
 | F4 | A partner latch steers its neighbour through the shadow XOR | XOR and shadow XOR driven from the T1 taps (ridge_array16, ridge_bank); `balance` bench: partner forced to 0 then 1 | signoff sim, tt, no mismatch: shift 0.0195 ps, neighbour_shift_sigma = 0.018 (≤ 0.1 wanted) |
-| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.2 pF cap_cmim feed-forward across the top segment | pm_deg: see the sign-off run (README). The .ac from the island to the OTA gate that shows the tap pole alone is not built |
+| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.2 pF cap_cmim feed-forward across the top segment | sign-off run: pm_deg = 83.4 / 85.1 / 79.1 deg at tt / ss / ff (worst of codes 0 and 7, both load ends; ≥ 45 locked). The .ac from the island to the OTA gate that shows the tap pole alone is not built |
 | F6 | hv devices over their rating when VDDA > 3.0 V | `startup` prints lv_max_v and hv_max_v over every start-up case | scratch: hv_max_v 3.303/3.004/3.603 V, lv_max_v 1.223/1.221/1.320 V at tt/ss/ff (1.320 V is the VDD rail itself at ff). Not printed by the macro bench |
 | F7 | The sampling edge is also the latches' reset edge | `hold` bench, codes 0 and 7: hold_ps, setup_ns | scratch at the crossing ff, 85 C, VDD 1.08 V, VDDA 3.6 V, code 7, no mismatch: hold_ps = 2358, setup_ns = 197.3 (hold ≥ 500 ps wanted). Bench rebuilt to start from initial conditions: HOLD_RERUN |
 | F8 | Level shifters fail at rail combinations no locked corner reaches | `shift` bench: both shifters with their next stage, both directions; DC current margin by hand | signoff sim tt: flips = 24 of 24; scratch ss -20 C, ff 85 C, sf -20 C, fs -20 C: 24 of 24 each. Current margin: ridge_lshift 5.6× at ss and sf, -20 C (0.95 → 1.32 V); ridge_hvshift 11.8× at ss, 12.6× at sf, -20 C (1.08 → 3.6 V); ≥ 2× wanted |
-| F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | peak_v and settle_us: see the sign-off run (README). With IBIAS absent the island stays below 0.3 mV until the bias arrives (scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
+| F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | sign-off run: peak_v = 1.223 / 1.221 / 1.230 V and settle_us = 51.8 / 78.6 / 31.2 us at tt / ss / ff (≤ 1.32 V and ≤ 100 us locked). With IBIAS absent the island stays below 0.3 mV until the bias arrives (scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
 | F10 | The OTA runs out of output headroom at sf under full load | `regload` bench: DC load sweep 0-40 uA | scratch sf, -20 C, VDDA 3.0 V, wcs: OTA output 522 mV above the Gm gate at 40 uA (≥ 150 mV wanted); tt 739, ss 590, ff 871 mV. Load regulation is 1.0-1.5 mV/uA (code 0, ss: 35 mV low at 40 uA) |
 | F11 | The count budget can't be met; the XOR needs a sum, not a count | `noise` bench gives σn; the entropy command with σs, the kT/C bound and the sum comes with the model | signoff sim / scratch: white node noise 884/814/970 uV at tt/ss/ff against √(kT/C) of 868/839/929 uV (within 1.5×, as wanted). σs and the sum: not built |
 | F12 | τ can't reach the 100 ps target; 150 ps pushes power | `latch_m` τ for m = 1, 2, 4, 8 at ss -20/85 C; `tau` and `power` | m = 4 chosen (design notes: 136 ps at ss, -20 C in `latch_m`); tau_ps and power_uw: see the sign-off run (README) |
@@ -31,7 +31,7 @@ this commit (its report: build/signoff/ridge/report.json).
 
 | case | what was found | handled by | latest result |
 |---|---|---|---|
-| 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: see the sign-off run for peak_v and settle_us; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
+| 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: the sign-off run's peak_v (worst 1.230 V) and settle_us (worst 78.6 us) include both cases; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
 | 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command, when built, measures each unit's skew at the 8 codes and at the trim temperature, -20 and 85 C as one vector, trims once at the trim temperature and reports the lowest hmin_95 over temperature at that code | not built yet: the rule stands in signoff/pending |
-| 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); settle_us of the sign-off run includes it |
+| 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); the sign-off run's settle_us (worst 78.6 us, the late reference at ss) includes it |
 | 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | see observe_path in the sign-off run (README) |

@@ -1,0 +1,185 @@
+# Ridge — design notes
+
+Each design failure met on the way, with its cause and fix, and the budgets of the plan that the
+first measurements moved. Figures are schematic (no layout exists yet) and name the bench that
+printed them; "scratch" marks a run of a project deck by hand at one corner, outside `signoff`.
+
+## Budgets measured first
+
+### Latch size against time constant (F12)
+`latch_m` bench, one latch with its real loads (T1 taps, XOR and shadow-XOR inputs, T2), island
+0.92 V, 80 ps clock edges, τ from the slope of resolution delay against ln(skew) over 1-100 ps.
+Cross-coupled width multiple m; at m = 1 the unit is cross NMOS 0.3/0.4 um, cross PMOS 0.45/0.13 um,
+clock NMOS 0.6/0.13 um, clock PMOS minimum (0.15/0.13 um).
+
+| m | ss, -20 C | ss, 85 C | tt, 25 C |
+|---|---|---|---|
+| 1 | 207 ps | 113 ps | 70 ps |
+| 2 | 162 ps | 92 ps | 60 ps |
+| **4 (chosen)** | **136 ps** | **80 ps** | **53 ps** |
+| 8 | 119 ps | 72 ps | 48 ps |
+
+m = 4: the gain from 4 to 8 is 17 ps at ss, -20 C for twice the clock and node charge. The plan's
+schematic target of 125 ps at ss, -20 C is missed by the single latch at 0.92 V (136 ps); inside the
+`tau` bench, with the regulator at code 0 (0.964 V at ss, -20 C), τ is 105 ps.
+
+### Charge per edge, island capacitance and current (F13)
+`latch_m` at m = 4, 1.2 V: 35.5 fC per latch unit on the rising edge (13.2 fC of it the clock input)
+and 18.6 fC on the falling edge at tt (ss -20 C: 33.3/18.0 fC; ss 85 C: 34.7/18.6 fC). 128 units
+give about 4.5 pC per rising edge before buffers and trees, so ≤ 30 mV of droop needs about 170 pF at
+1.2 V. The island carries about 190 pF: 165 pF of cap_cmim in the regulator (148 pF at bcs) and
+8 × 3.4 pF of MOS decoupling in the banks. Island current of ridge_core on a bench supply (scratch,
+tt, 1.2 V, 2.5 MHz, one mismatch sample): 22.2 uA clocked, 1.2 uA with the clock held low, against
+the plan's 30-40 uA.
+
+### Run time of the whole macro (F15)
+The review estimated about 75 s a clock. Measured (scratch, tt, one mismatch sample, KLU, the
+macro deck cut to 3 clocks, four runs sharing the machine): a Newton iteration takes about 40 ms,
+92% of it in loading the ~6,000 PSP devices, and a clock takes 330 timepoints once the
+regeneration window is paced. With reltol = 1e-4 and breakpoints every 40 ps over 4 ns a clock took
+about 156 s; breakpoints every 80 ps over 2 ns and reltol = 1e-3 bring it to about 75 s, so a
+40-clock run takes about 50 minutes, twice the plan's 25-minute budget a heavy run. Without pacing
+the latches stay near their metastable point and the island collapses (droop 950 mV). The figures
+of the whole `signoff run` are in the README.
+## Latch array
+
+### Latch time constant near 500 ps at ss, -20 C (F12)
+- Seen: with every cross-coupled device at minimum length, τ was 495 ps at m = 4 and about the
+  same for m = 2 to 8 (`latch_m`, schematic, ss, -20 C, island 0.92 V).
+- Cause: at 0.92 V and ss cold both cross devices sit in weak inversion at the metastable point
+  (74 nA at m = 4), so τ is set by VISL - Vtn - |Vtp| rather than by width; the review's estimate
+  τ(m) ≈ 98 + 198/m ps assumed moderate inversion. τ also rises steeply as the island falls
+  (0.92 V: 495 ps; 1.00 V: 177 ps with those sizes).
+- Fix: the lv NMOS has a strong reverse short-channel effect (15 x the current at L = 0.3 um
+  against 0.13 um at the same bias); the cross NMOS is now 0.4 um long and the clock NMOS twice the
+  cross width. τ(m = 4) = 136 ps in `latch_m`, 105 ps in `tau` (regulator at code 0). A forward
+  body bias of the PMOS well (about 112 ps by hand estimate) was not used: it needs a port.
+
+### Bank clock buffer undersized after the latch resize
+- Seen: the bank clock net's edge was 227 ps (10-90%) at tt.
+- Cause: the larger clock NMOS of the resized latch loads the bank net about 2 x more.
+- Fix: the bank buffer went to 1.5/3 um, then 6/12 um: 154 ps at tt.
+
+### MOS decoupling wired drain-to-island
+- Seen: the island at rest drew 34 uA at ff, 85 C (3.8 uA a bank).
+- Cause: a pin-order slip (d g s b) made each decoupling device an off transistor: about 0.2 pF
+  and a leakage path.
+- Fix: gate on VISL, as a thick-oxide sg13_hv_nmos of 800 um2 (3.4 pF a bank, no gate leakage);
+  a correctly wired lv device would still leak 1.2 uA a bank at ff, 85 C. This departs from the
+  plan's "lv MOS decoupling", with the reason beside the device. The island at rest now draws
+  3.4 uA at ff, 85 C.
+
+### ngspice traps met in the latch benches
+- `.param` names `sgn` and `ln` are built-in functions: `sgn` silently gave 0 V of drain bias and
+  `ln` a formula error.
+- `meas ... find at=` exactly at the stop time fails and keeps the old value; it voided a 15-minute
+  bisection.
+- `vector(1)` is a scalar and can't be indexed; a control variable named `par` collided with a
+  node name.
+
+### White-noise fit of the NAND
+- Fitting the white level at 1 and 10 GHz overstated it by about 8%, since the input-referred noise
+  rises above about 5 GHz; the fit now uses 100 MHz and 1 GHz.
+
+## Island regulator
+
+### Trim mux switches wired with swapped pins
+- Seen: the feedback node floated at 1.17 V and VISL sat at 0.08 V (schematic, tt, first cut).
+- Cause: the hv NMOS switches of ridge_divider were written with their pins in the order
+  (d, s, g) instead of the kit's (d, g, s).
+- Fix: pins reordered; the tap reads 0.6316 V at VISL = 1.00 V, as designed.
+
+### Bias detector fooled by the rail ramp (IBIAS late)
+- Seen: with VDDA ramping and IBIAS absent, VISL crept to 0.22 V by 12 us and kept rising.
+- Cause: during the ramp the bias diode's gate lags the rail; the detector's copy device and its
+  junction and overlap capacitance pulled the detector node to about 0.66 x VDDA, so it read "bias
+  present", the Gm-gate pull-down stayed off and the ramp-induced tail current drove the Gm gate
+  to 0.79 V.
+- Fix: a 0.22 pF cap_cmim from VDDA to the detector output (it starts in the no-bias state), a
+  0.22 pF cap_cmim from the detector node to VSS, and a longer latch pull-down (2 x 40 um) that
+  sinks 0.8-2.0 uA against 7.7 uA from the detector copy. VISL now stays at 0.2 mV until the bias
+  arrives, then settles in 2.2 us at tt.
+
+### Reference low-pass too slow at ss
+- Seen: the VREF-late case took 89.8 us to settle at ss (-20 C, rhigh and cap_cmim wcs).
+- Cause: 15 us typical becomes 20.6 us at wcs, plus about 11% from rhigh's temperature coefficient
+  at -20 C; 2% settling needs about 4 time constants plus the loop's own.
+- Fix: 2 MOhm x 6.5 pF = 13 us typical (8.8-17.9 us over bcs/wcs): 78.6 us at ss. The product of
+  rhigh and cap_cmim spreads about 2:1 over their corners, so the plan's 10-20 us window can't hold
+  at both ends; the low end is 8.8 us at bcs.
+
+### Bench faults in the first loop and psrr decks
+- ngspice's `if $case = 0l` compares as numbers, so "0l" equalled "0h" and the light load end was
+  never run; seen from a "light" island current of 67 uA. Fixed with numeric case indices.
+- A worst-value accumulator created after the first analysis landed in that analysis's plot rather
+  than `const`; fixed by creating it before the first analysis.
+- The VREF-late case ended before the filter had settled, so its final value was 17 mV low; that
+  case now runs 200 us.
+- The loop bench took 20 min at tt because it re-parsed the netlist for every case; it now changes
+  the bench switches with `alter` on one netlist and uses KLU: 5.7 min at tt.
+
+### Open in the regulator
+- The OTA pole is 4.1-5.7 x UGB at ff (the plan wants >= 5 x): the array at rest leaks 31-34 uA at
+  ff, 85 C, which raises the light-end UGB. The phase margin stays >= 75.9 deg there.
+- Load regulation is 1.0-1.5 mV/uA: at code 0, ss, 40 uA puts the island 35 mV low (0.915 V). The
+  OTA gain is held to 22-27 dB for the margin (F14), so the OTA output must swing about 0.4 V over
+  the load range. Not yet improved.
+- The loop bench carries a copy of ridge_regulator with the Tian probe inserted (the probe needs a
+  series source that the IP may not contain); it prints replica_dv_mv, the difference between the
+  copy's and the IP's island voltage at the operating point, as a guard. A change to
+  ridge_regulator must be made in the copy too.
+
+## Top and whole-macro benches
+
+### Metastability damped by the integrator
+- Seen: a symmetric latch with 50 nA injected still read 0.467 V 190 ns into evaluate (macro,
+  schematic, tt, no mismatch).
+- Cause: gear steps of about 1 ns, much longer than τ, damp the growth away from the metastable
+  point; an implicit step much longer than τ converges on the unstable equilibrium.
+- Fix: the bench paces the integrator with breakpoints (a flat source that carries no current)
+  during the regeneration window after each rising edge; the latches then resolve.
+
+### trrandom gave zeros
+- Seen: every noise source read 0 when the transient was started by `tran` inside `.control`.
+- Fix: a `.tran` line and `run` in `.control`.
+
+### Hold bench drove the island to 4.0 V
+- Seen: forcing currents of 5 uA into 128 Q nodes held at VISL during reset lifted the island.
+- Cause: the regulator can only source current; the forcing current had nowhere to go.
+- Fix: the bench draws 0.5 uA out of the node that must fall, switched on at 60 ns.
+
+## Integration
+
+### Whole-macro operating point does not converge
+- Seen: the DC point of ridge_top fails (gmin and source stepping fail, then "timestep too small"
+  in the transient operating point) with the mismatch models, and, after the regulator's start-up
+  fixes and the banks' decoupling change, without them too. The regulator alone converges in under
+  a second; the core alone on a bench supply converges.
+- Cause: not isolated. During gmin stepping the solver reports near-singular matrices at series-
+  stack nodes of the XOR gates (both devices off in reset), at TG-tree nodes and at the divider's
+  internal resistor nodes; with the island a high-impedance node fed by the pass device the two
+  halves do not converge together. `.nodeset` on the regulator nodes and `rshunt = 1e12` did not
+  help.
+- Fix: the heavy benches (macro, power) start from initial conditions, as the plan's "heavy runs
+  start from .ic" says: `.ic` on the island and on the regulator's internal nodes at the
+  regulator's own operating point, `uic`, every other node from 0 V; the core charges from the
+  island within tens of ns, before the first clock edge at 200 ns. With `tran 10n ... uic` the
+  first step was too long and failed at the reference node; `tran 1n` starts cleanly.
+
+### "Timestep too small" at the reset edge
+- Seen: with reltol = 1e-3 all six runs of the first sign-off run of the macro bench stopped with
+  "timestep too small" 2-3 ns after a falling clock edge (ss: 402 ns and 803 ns; ff: 1.60 us and
+  3.60 us; tt: 2.80 us and 5.20 us), at the reference or bias input node. At ss, reltol = 1e-4 went
+  through the same edges (scratch), and so did reltol = 1e-3 with breakpoints paced over the reset.
+  Other cures tried at ss did not help: gmin = 1e-10, rshunt = 1e10, tighter abstol/vntol/chgtol,
+  trapezoidal integration, a 2 pF pad capacitance on IBIAS and VREF, reltol = 3e-4 (several of these
+  stopped within the first 6 ns instead).
+- Cause: a long step across the reset of all 128 latches at once (the island, the XOR trees and the
+  observe trees all switch within a few ns) leaves Newton without convergence; the node named is
+  where the residual is largest, not the cause.
+- Fix: the pacing source also places a breakpoint every 80 ps over the 3 ns after each falling edge.
+
+### Errors seen in the partial runs
+- In the cycles that the stopped tt runs did complete, sample 1 showed one bit error in 6 checked
+  cycles and sample 2 one observe error in 12 (ridge.macro_check on the partial records). The
+  sign-off run of this commit gives the full figures (README); a cause is not yet found.
