@@ -35,7 +35,36 @@ XORed, 18.8 uW at 2.5 MHz, min-entropy 0.994-0.996 per bit from -20 to 85 C (its
 
 ## Results
 
-RESULTS_TABLE
+Locked rows of the specification (Ridge specification, Figures) and the project's own rows, as the
+benches printed them. Every figure is **schematic**: nothing is drawn yet, so no row is extracted.
+"Sign-off run" is a whole `signoff run signoff/ridge.toml` (8 cores, 2026-12-24) of these benches;
+"sim" is `signoff sim signoff/ridge.toml BENCH` at the row's corners and samples, run on the benches
+as committed here except one change made after it: the macro run now ends at 16.15 us instead of
+16.32 us, before a 41st clock edge that the figures do not use. CI runs the whole sign-off again on
+every landing and prints its own figures.
+
+| row | limit | figure (worst) | where | run | status |
+|---|---|---|---|---|---|
+| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes; droop 20 mV | tt, 2 samples | sim macro | met (sample 1 ran its 40 clocks, then ngspice stopped at an unneeded 41st edge; the run now ends before it) |
+| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: SS1 | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
+| tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C | ss, code 0 | sign-off run (-20 C), sim tau (85 C) | met |
+| psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | sign-off run | met |
+| phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | sign-off run | met |
+| startup_peak | ≤ 1.32 V | 1.230 V (tt 1.223, ss 1.221, ff 1.230) | tt, ss, ff; every start-up order and trim step | sign-off run | met |
+| startup_settle | ≤ 100 us | 78.6 us (tt 51.8, ss 78.6, ff 31.2) | tt, ss, ff | sign-off run | met |
+| power | ≤ 200 uW | 90.5 uW (samples 85.7 and 90.5; VDDA 25.9-27.3 uA, VDD 0.31-0.41 uA) | tt, code 7, 2 samples | sim power | met |
+| entropy | ≥ 0.95 | not built | | | pending |
+| entropy_stretch | ≥ 0.99 (stretch) | not built | | | printed only |
+| model_agreement | ≤ 15 % | not built | | | pending |
+| counter_bench, counter_reset | 0 | not built | | | pending |
+| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
+| parity_changes (project) | toggles ≥ 1 | 16-21 changes in the runs that completed; no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
+| observe_path (project) | obs_errors = 0 | 0 in every run that completed (all 8 banks and 16 in-bank positions reached); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
+
+Everything open is listed in `signoff/pending`; a sign-off run of this commit ends SIGNOFF OPEN,
+not PASS, until those rows are met and those parts are built.
+
+Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); the ss runs took about as long. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 75 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 65 minutes), not yet as one run.
 
 ## Set-up and use
 

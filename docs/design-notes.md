@@ -178,6 +178,20 @@ of the whole `signoff run` are in the README.
   observe trees all switch within a few ns) leaves Newton without convergence; the node named is
   where the residual is largest, not the cause.
 - Fix: the pacing source also places a breakpoint every 80 ps over the 3 ns after each falling edge.
+  Not enough: in the next run ff sample 2 stopped at 2.40 us ("clk", 4 ns after a falling edge,
+  just past the paced window) and ss sample 2 at 9.60 us ("ibias"). Open: function_corners,
+  parity_changes and observe_path stand in signoff/pending.
+- Also seen: ff sample 1 ran all 40 clocks (0 bit errors, 21 parity changes, 0 observe errors in
+  39 checked cycles) and then stopped at 16.20 us, at a 41st rising edge that the run did not need
+  and the pacing did not cover; ngspice's error voided the run. The run now ends at 16.15 us, 150 ns
+  after the 40th falling edge.
+
+### Hold bench misread the first edges after the start from initial conditions
+- Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
+- Cause: with `uic` the flip-flops' clock (the inverted CLK) rises at t = 0, so the k-th rising
+  edge that the measures counted was one ahead of the sampling edge they paired it with.
+- Fix: every edge measure starts after 100 ns (td); the same run then gives hold_ps = 2369.6 and
+  setup_ns = 196.16.
 
 ### Errors seen in the partial runs
 - In the cycles that the stopped tt runs did complete, sample 1 showed one bit error in 6 checked
