@@ -64,7 +64,7 @@ every landing and prints its own figures.
 Everything open is listed in `signoff/pending`; a sign-off run of this commit ends SIGNOFF OPEN,
 not PASS, until those rows are met and those parts are built.
 
-Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); the ss runs took about as long. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 75 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 65 minutes), not yet as one run.
+Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); at ss a clock took about 118 s (sample 2 reached 9.6 us in 46 minutes before it stopped), so an ss run takes about 80 minutes; the bench allows 90. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 80-90 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 80 minutes), not yet as one run.
 
 ## Set-up and use
 
