@@ -45,8 +45,8 @@ every landing and prints its own figures.
 
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes; droop 20 mV | tt, 2 samples | sim macro | met (sample 1 ran its 40 clocks, then ngspice stopped at an unneeded 41st edge; the run now ends before it) |
-| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: SS1 | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
+| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes; droop 20 mV | tt, 2 samples | sim macro | met by both records (ridge.macro_check); signoff voided sample 1 in that run because ngspice stopped at an unneeded 41st edge after the 40 clocks, which the run no longer reaches, so CI's run of this commit is the first to judge the row whole |
+| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: not finished when this table was written | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
 | tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C | ss, code 0 | sign-off run (-20 C), sim tau (85 C) | met |
 | psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | sign-off run | met |
 | phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | sign-off run | met |
