@@ -46,7 +46,7 @@ every landing and prints its own figures.
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
 | function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes; droop 20 mV | tt, 2 samples | sim macro | met by both records (ridge.macro_check); signoff voided sample 1 in that run because ngspice stopped at an unneeded 41st edge after the 40 clocks, which the run no longer reaches, so CI's run of this commit is the first to judge the row whole |
-| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: not finished when this table was written | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
+| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: 0 in 39 cycles (ngspice then stopped at the unneeded 41st edge) | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
 | tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C | ss, code 0 | sign-off run (-20 C), sim tau (85 C) | met |
 | psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | sign-off run | met |
 | phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | sign-off run | met |
@@ -58,13 +58,13 @@ every landing and prints its own figures.
 | model_agreement | ≤ 15 % | not built | | | pending |
 | counter_bench, counter_reset | 0 | not built | | | pending |
 | counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
-| parity_changes (project) | toggles ≥ 1 | 16-21 changes in the runs that completed; no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
-| observe_path (project) | obs_errors = 0 | 0 in every run that completed (all 8 banks and 16 in-bank positions reached); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
+| parity_changes (project) | toggles ≥ 1 | 16-21 changes in the runs that reached 40 clocks (tt both, ss 1, ff 1); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
+| observe_path (project) | obs_errors = 0 | 0 in every run that reached 40 clocks (tt both, ss 1, ff 1; all 8 banks and 16 in-bank positions reached); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this commit ends SIGNOFF OPEN,
 not PASS, until those rows are met and those parts are built.
 
-Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); at ss a clock took about 118 s (sample 2 reached 9.6 us in 46 minutes before it stopped), so an ss run takes about 80 minutes; the bench allows 90. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 80-90 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 80 minutes), not yet as one run.
+Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); at ss a clock took 103 s (sample 1: 40 clocks in 69 minutes; sample 2 about 118 s a clock before it stopped), so an ss run takes 70-80 minutes; the bench allows 90. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 80-90 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 80 minutes), not yet as one run.
 
 ## Set-up and use
 

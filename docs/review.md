@@ -25,7 +25,7 @@ this commit (its report: build/signoff/ridge/report.json).
 | F12 | τ can't reach the 100 ps target; 150 ps pushes power | `latch_m` τ for m = 1, 2, 4, 8 at ss -20/85 C; `tau` and `power` | m = 4 chosen (design notes: 136 ps at ss, -20 C in `latch_m`); tau_ps and power_uw: see the sign-off run (README) |
 | F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the droop on each rising edge and the island voltage before it; `tau` clocks all 8 banks | 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. Droop in the tau bench: 10.6 mV (ss, -20 C) and 15.1 mV (ss, 85 C); in the macro bench 20.0 and 20.1 mV at tt (two samples, sim macro), 25.3 mV at ff (sample 1) |
 | F14 | An OTA gain at the top of 25-35 dB breaks the 45° margin | `loop` prints A, UGB, the OTA pole and pm_deg, codes 0 and 7, both load ends | scratch: A = 24.2-24.9 dB at tt/ss/ff (22-27 wanted); OTA pole 4.1-5.7 × UGB at ff (≥ 5 × wanted: missed at three of four ff cases, since the array at rest leaks 31-34 uA there), 7.5-44 × at tt and ss |
-| F15 | The run-time budgets don't add up | timed macro runs; the wall time of one whole `signoff run` on 8 cores | 93.6 s a clock at tt (sim macro, sample 2, eight runs sharing 8 cores), so a 40-clock run takes about an hour against the plan's 25 min; about 118 s a clock at ss (sample 2, before it stopped); the whole sign-off is about 80-90 min on 8 cores against the 30-minute aim (README) |
+| F15 | The run-time budgets don't add up | timed macro runs; the wall time of one whole `signoff run` on 8 cores | 93.6 s a clock at tt (sim macro, sample 2, eight runs sharing 8 cores), so a 40-clock run takes about an hour against the plan's 25 min; 103 s a clock at ss (sample 1, 40 clocks in 69 min); the whole sign-off is about 80-90 min on 8 cores against the 30-minute aim (README) |
 
 ## Cases of the second review of the plan
 
@@ -34,4 +34,4 @@ this commit (its report: build/signoff/ridge/report.json).
 | 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: the sign-off run's peak_v (worst 1.230 V) and settle_us (worst 78.6 us) include both cases; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
 | 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command, when built, measures each unit's skew at the 8 codes and at the trim temperature, -20 and 85 C as one vector, trims once at the trim temperature and reports the lowest hmin_95 over temperature at that code | not built yet: the rule stands in signoff/pending |
 | 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); the sign-off run's settle_us (worst 78.6 us, the late reference at ss) includes it |
-| 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that completed (tt both samples, ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
+| 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that reached 40 clocks (tt both samples, ss and ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
