@@ -39,8 +39,8 @@ macro deck cut to 3 clocks, four runs sharing the machine): a Newton iteration t
 regeneration window is paced. With reltol = 1e-4 and breakpoints every 40 ps over 4 ns a clock took
 about 156 s; breakpoints every 80 ps over 2 ns and reltol = 1e-3 bring it to about 75 s, so a
 40-clock run takes about 50 minutes, twice the plan's 25-minute budget a heavy run. In the
-sign-off runs, eight sharing the 8 cores, a clock took 93.6 s at tt and about 118 s at ss: about 63
-and 80 minutes a run. The bench allows 90 minutes; the budget of the plan is wrong by a factor of
+sign-off runs, eight sharing the 8 cores, a clock took 93.6 s at tt and 103 s at ss: about 63 and
+69 minutes a run. The bench allows 90 minutes; the budget of the plan is wrong by a factor of
 three, and the locked rows do not move. Without pacing
 the latches stay near their metastable point and the island collapses (droop 950 mV). The figures
 of the whole `signoff run` are in the README.
