@@ -143,21 +143,20 @@ def test_cut_line_fails(tmp_path):
         mc.check(str(p))
 
 
-def test_garbled_fails(tmp_path):
-    p = tmp_path / "w.txt"
-    make_record(p)
-    lines = p.read_text().splitlines()
+def _garble(lines):
     lines[50] = lines[50].replace("e", "x", 3)
-    p.write_text("\n".join(lines) + "\n")
-    with pytest.raises(mc.WaveError):
-        mc.check(str(p))
 
 
-def test_missing_vector_fails(tmp_path):
+def _rename_vector(lines):
+    lines[0] = lines[0].replace("d7_15", "d7_99")
+
+
+@pytest.mark.parametrize("damage", [_garble, _rename_vector], ids=["garbled", "missing_vector"])
+def test_damaged_record_fails(tmp_path, damage):
     p = tmp_path / "w.txt"
     make_record(p)
     lines = p.read_text().splitlines()
-    lines[0] = lines[0].replace("d7_15", "d7_99")
+    damage(lines)
     p.write_text("\n".join(lines) + "\n")
     with pytest.raises(mc.WaveError):
         mc.check(str(p))

@@ -200,3 +200,13 @@ of the whole `signoff run` are in the README.
 - In the cycles that the stopped tt runs did complete, sample 1 showed one bit error in 6 checked
   cycles and sample 2 one observe error in 12 (ridge.macro_check on the partial records). The
   sign-off run of this commit gives the full figures (README); a cause is not yet found.
+
+### Island low at code 7 while clocked
+- Seen: in the `power` runs (sim power, tt, code 7, two mismatch samples) the island averaged
+  1.157 V and 1.101 V over 8 clocks, against 1.21 V nominal for code 7; the power row is met
+  (90.5 uW) either way.
+- Cause: not yet separated between the regulator's load regulation (1.0-1.5 mV/uA, `regload`) and
+  the charge drawn on each edge; the loop's gain is held low for its margin (F14).
+- Fix: none yet. Open: the trim codes assume the island sits within a few mV of its code; the
+  transient cross-check of the loop and a load-regulation fix are listed in signoff/pending
+  (cross_checks).
