@@ -12,6 +12,7 @@
 *   ugb_mhz_*       loop unity-gain frequency
 *   pole_ratio_*    OTA pole over unity-gain frequency (>= 5 asked)
 *   pm_deg_*        phase margin
+* And the worst over the four cases: pole_ratio (review F14, >= 5) beside pm_deg; replica_dv_mv (below).
 * Loads (F3): CLK held low, so the latches sit in reset. Light end: the whole core at rest. Heavy end:
 * the same plus a kit rppd resistor drawing twice the average island current, 70 uA at either code.
 * The loop is broken between the OTA output and the Gm gate by a Tian probe (series voltage injection,
@@ -89,6 +90,7 @@ rc2  vc2 0 30k
 .control
 set num_threads=1
 let pmw = 1000
+let prw = 1000
 op
 let dv = 1000 * abs(v(vc1) - v(vc2))
 echo replica_dv_mv = $&dv
@@ -155,7 +157,10 @@ foreach k 1 2 3 4
   echo pole_ratio_$case = $&ratio
   echo pm_deg_$case = $&pm
   let const.pmw = (const.pmw + pm - abs(const.pmw - pm)) / 2
+  let const.prw = (const.prw + ratio - abs(const.prw - ratio)) / 2
 end
 echo pm_deg = $&const.pmw
+* review F14: the OTA pole over the UGB, worst of the four cases (>= 5 wanted)
+echo pole_ratio = $&const.prw
 .endc
 .end

@@ -13,7 +13,7 @@ Ridge noise: white noise of a latch node at its metastable point (estimate from 
 *  - per latch node (one NAND): gm = 1/(2 R0), C1 = C/2, vn1 = sqrt(2) * vn, in = gm * vn1,
 *    the per-cycle noise current that a transient bench injects at one latch node.
 * Prints vn_uv (one node), gm_us (one NAND), c_ff (one node), in_na, ktc_uv = sqrt(kT/C1) for
-* comparison, fp_mhz.
+* comparison, fp_mhz, and vn_over_ktc = vn_uv/ktc_uv (review F11: within 1.5x either way).
 .include circuit/ridge_latch.spice
 .include circuit/ridge_tap.spice
 .include circuit/ridge_xor2.spice
@@ -72,5 +72,8 @@ let fp_mhz = fp/1e6
 print vn_uv gm_us c_ff in_na fp_mhz
 echo temp is $temp
 print ktc_uv
+* F11's guard: the white node noise within 1.5x of sqrt(kT/C) of the node, either way
+let vn_over_ktc = vn_uv/ktc_uv
+print vn_over_ktc
 .endc
 .end

@@ -72,6 +72,18 @@ of the whole `signoff run` are in the README.
   plan's "lv MOS decoupling", with the reason beside the device. The island at rest now draws
   3.4 uA at ff, 85 C.
 
+### Partner latch shifts the balance at ss, -20 C (F4)
+- Seen: `balance` (signoff sim, no mismatch) gives a shift of latch 4's balance skew between its
+  XOR partner resolving 0 and 1 of 0.064 ps at ss, -20 C, against sigma_n = 0.527 ps there:
+  0.122 sigma_n, over the 0.1 wanted. At tt it is 0.0195 ps (0.018 sigma_n) and at ff 0.0156 ps
+  (0.011 sigma_n). The shift is symmetric (+0.033 and -0.032 ps at ss), so it is the partner's
+  state, not the bisection's resolution (2 fs).
+- Cause: not isolated. One candidate, not yet tested: the bench forces the partner 200 ps after
+  the edge, which is inside latch 4's regeneration at ss, -20 C (tau about 136 ps in `latch_m`) and
+  after it at tt (about 53 ps), so at ss the partner's swing reaches the shared XOR and taps while
+  latch 4 is still deciding. The noise as skew also halves from tt to ss, which doubles the ratio.
+- Fix: none yet; the row neighbour_balance stands in signoff/pending with its figure.
+
 ### ngspice traps met in the latch benches
 - `.param` names `sgn` and `ln` are built-in functions: `sgn` silently gave 0 V of drain bias and
   `ln` a formula error.
@@ -122,8 +134,11 @@ of the whole `signoff run` are in the README.
   the bench switches with `alter` on one netlist and uses KLU: 5.7 min at tt.
 
 ### Open in the regulator
-- The OTA pole is 4.1-5.7 x UGB at ff (the plan wants >= 5 x): the array at rest leaks 31-34 uA at
-  ff, 85 C, which raises the light-end UGB. The phase margin stays >= 75.9 deg there.
+- The OTA pole is 4.76 x UGB at ff, code 0, heavy end (6.12 at code 7, heavy end; 12.5-17.0 at
+  the light ends), against >= 5 x wanted (F14; row ota_pole_ratio, signoff sim loop at tt, ss and
+  ff). Since the banks' decoupling was rewired the light end draws 2.9-3.4 uA at ff, so the light
+  ends have margin; the heavy end's 76 uA raises the UGB to 1.87 MHz against an OTA pole of 8.9 MHz.
+  The phase margin stays >= 79.1 deg there. tt (8.53) and ss (14.5) meet the ratio.
 - Load regulation is 1.0-1.5 mV/uA: at code 0, ss, 40 uA puts the island 35 mV low (0.915 V). The
   OTA gain is held to 22-27 dB for the margin (F14), so the OTA output must swing about 0.4 V over
   the load range. Not yet improved.
