@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIG := signoff/ridge.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all macro test signoff pending check tables clean
+.PHONY: all deps macro test signoff pending check tables clean
 
 all: macro
 
@@ -16,7 +16,11 @@ all: macro
 macro:
 	signoff sim $(CONFIG) macro --corner tt
 
-test:
+# The Python packages that the project imports (product code and its tests), from PyPI.
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -28,7 +32,7 @@ pending:
 
 # CI: the tests, the sign-off run whole (it fails CI on any failure that is not pending), and the
 # pending list, printed whatever the outcome.
-check:
+check: deps
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run $(CONFIG) || status=1; \
