@@ -35,36 +35,73 @@ XORed, 18.8 uW at 2.5 MHz, min-entropy 0.994-0.996 per bit from -20 to 85 C (its
 
 ## Results
 
-Locked rows of the specification (Ridge specification, Figures) and the project's own rows, as the
-benches printed them. Every figure is **schematic**: nothing is drawn yet, so no row is extracted.
-"Sign-off run" is a whole `signoff run signoff/ridge.toml` (8 cores, 2026-12-24) of these benches;
-"sim" is `signoff sim signoff/ridge.toml BENCH` at the row's corners and samples, run on the benches
-as committed here except one change made after it: the macro run now ends at 16.15 us instead of
-16.32 us, before a 41st clock edge that the figures do not use. CI runs the whole sign-off again on
-every landing and prints its own figures.
+Locked rows of the specification (Ridge specification, Figures) and the project's own rows, which
+guard the findings of the design review (`docs/review.md`). Every figure is **schematic**: nothing
+is drawn yet, so no row is extracted. Every figure is from one run: the `.ci/run` of commit c478ef1
+on a clean clone (8 cores, 2026-12-24), which passed; its `signoff run signoff/ridge.toml` ended
+SIGNOFF OPEN.
+CI runs the whole sign-off again on every landing and prints its own figures.
 
-| row | limit | figure (worst) | where | run | status |
-|---|---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes; droop 20 mV | tt, 2 samples | sim macro | met by both records (ridge.macro_check); signoff voided sample 1 in that run because ngspice stopped at an unneeded 41st edge after the 40 clocks, which the run no longer reaches, so CI's run of this commit is the first to judge the row whole |
-| function_corners | bit_errors = 0 | tt: as above; ff sample 1: 0 in 39 cycles; ff sample 2 and ss sample 2: runs stopped by ngspice ("timestep too small") at 2.40 and 9.60 us, no figure; ss sample 1: 0 in 39 cycles (ngspice then stopped at the unneeded 41st edge) | tt, ss, ff, 2 samples each | sim macro | not met (pending) |
-| tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C | ss, code 0 | sign-off run (-20 C), sim tau (85 C) | met |
-| psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | sign-off run | met |
-| phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | sign-off run | met |
-| startup_peak | ≤ 1.32 V | 1.230 V (tt 1.223, ss 1.221, ff 1.230) | tt, ss, ff; every start-up order and trim step | sign-off run | met |
-| startup_settle | ≤ 100 us | 78.6 us (tt 51.8, ss 78.6, ff 31.2) | tt, ss, ff | sign-off run | met |
-| power | ≤ 200 uW | 90.5 uW (samples 85.7 and 90.5; VDDA 25.9-27.3 uA, VDD 0.31-0.41 uA) | tt, code 7, 2 samples | sim power | met |
-| entropy | ≥ 0.95 | not built | | | pending |
-| entropy_stretch | ≥ 0.99 (stretch) | not built | | | printed only |
-| model_agreement | ≤ 15 % | not built | | | pending |
-| counter_bench, counter_reset | 0 | not built | | | pending |
-| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
-| parity_changes (project) | toggles ≥ 1 | 16-21 changes in the runs that reached 40 clocks (tt both, ss 1, ff 1); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
-| observe_path (project) | obs_errors = 0 | 0 in every run that reached 40 clocks (tt both, ss 1, ff 1; all 8 banks and 16 in-bank positions reached); no figure from the two stopped runs | tt, ss, ff, 2 samples | sim macro | not met (pending) |
+| row | limit | figure (worst first) | where | status |
+|---|---|---|---|---|
+| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes | tt, 2 samples | met |
+| function_corners | bit_errors = 0 | 0 in each of the four runs that reached 40 clocks (tt both samples, ss sample 1, ff sample 1); ss sample 2 and ff sample 2 stopped in ngspice ("timestep too small" at 9.60 and 2.40 us), no figure | tt, ss, ff, 2 samples | not met (pending) |
+| tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C: the fit over skews of 1-100 ps on the island's idle DC point (0.964 and 0.968 V). The same runs' small-signal slope (1-10 ps) is 138.1 and 85.1 ps; the review of the first cut asks for that slope on the clocked island, so the row's method is to change | ss, code 0 | met as measured |
+| psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | met |
+| phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | met |
+| startup_peak | ≤ 1.32 V | 1.230 V (tt 1.223, ss 1.221, ff 1.230) | tt, ss, ff; every start-up order and trim step | met |
+| startup_settle | ≤ 100 us | 78.6 us (tt 51.8, ss 78.6, ff 31.2) | tt, ss, ff | met |
+| power | ≤ 200 uW | 90.5 uW (samples 85.7 and 90.5) | tt, code 7, 2 samples | met |
+| entropy | ≥ 0.95 | not built | | pending |
+| entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
+| model_agreement | ≤ 15 % | not built | | pending |
+| counter_bench, counter_reset | 0 | not built | | pending |
+| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
+| parity_changes (project) | ≥ 1 | 16-21 parity changes in the four runs that reached 40 clocks; none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
+| observe_path (project) | obs_errors = 0 | 0 in the four runs that reached 40 clocks (every bank and in-bank position addressed); none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
+| island_droop (project, F13) | ≤ 30 mV | 16.9-25.3 mV in the four runs that reached 40 clocks (ff sample 1 25.3); none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
+| latch_tau_floor (project, F12) | ≤ 150 ps | 135.8 ps at -20 C, 80.2 ps at 85 C (one latch with its loads on a 0.92 V island) | ss | met |
+| select_balance (project, F1) | ≤ 0.1 σn | 0.0019 (tt 0.0009, ff 0.0007) | tt, ss, ff | met |
+| neighbour_balance (project, F4) | ≤ 0.1 σn | 0.122 at ss (tt 0.018, ff 0.011) | tt, ss, ff | not met (pending) |
+| hold_margin (project, F7) | ≥ 500 ps | 2369.6 ps (setup 196.2 ns) | ff, 85 C, VDD 1.08 V | met |
+| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | tt, ss, ff; every rail pairing | met |
+| noise_ktc (project, F11) | 0.667-1.5 | 0.971 at ss (tt 1.018, ff 1.044) | tt, ss, ff | met |
+| ota_headroom (project, F10) | ≥ 150 mV | 590 mV at ss (tt 739, ff 871) | tt, ss, ff; codes 0/7 at 40 uA | met |
+| ota_pole_ratio (project, F5, F14) | ≥ 5 | 4.76 at ff (code 0, heavy end; tt 8.53, ss 14.5) | tt, ss, ff | not met (pending) |
+| loop_replica (project) | ≤ 1 mV | below 2e-9 mV at every corner | tt, ss, ff | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this commit ends SIGNOFF OPEN,
 not PASS, until those rows are met and those parts are built.
 
-Run time (F15): a clock of the whole macro took 93.6 s at tt (sample 2, eight runs sharing the 8 cores), so one 40-clock run takes about an hour, against the plan's 25-minute budget (design notes: run time of the whole macro); at ss a clock took 103 s (sample 1: 40 clocks in 69 minutes; sample 2 about 118 s a clock before it stopped), so an ss run takes 70-80 minutes; the bench allows 90. The review's F15 estimate was 75 s a clock. A whole `signoff run` is therefore about 80-90 minutes on 8 cores, against the 30-minute aim; it was measured here in two parts (the regulator and latch rows in a whole run of 31 minutes whose macro runs stopped early, and the macro and power rows in a second run of about 80 minutes), not yet as one run.
+## Run time and CPU plan
+
+Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes; they are read from the
+time stamps of each run's folder in the `.ci/run` of commit c478ef1 (eight runs sharing 8 cores).
+
+| bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
+|---|---|---|---|
+| macro | 6 (tt, ss, ff × 2 samples) | 66-76 for 40 clocks (99-113 s a clock); the two runs that stop, 11 and 51 | 343 |
+| tau | 2 (ss at -20 and 85 C) | 24 and 61 | 85 |
+| balance | 3 | 12-15 | 39 |
+| power | 2 (tt × 2 samples) | 17 | 34 |
+| loop | 3 | 6-13 | 28 |
+| hold | 1 (ff, VDD 1.08 V) | 17 | 17 |
+| psrr | 3 | 4-6 | 14 |
+| startup | 3 | 4 | 11 |
+| latch_m | 2 (ss at -20 and 85 C) | 1.4 | 3 |
+| shift, noise, regload | 3 each | under 0.2 | 0.4 |
+| **whole `.ci/run`** | | | **574 CPU-minutes; 79 min wall on 8 cores** |
+
+Seconds a clock of the whole macro in that run: tt 101.2 and 105.6 (two samples), ss 113.3
+(sample 1), ff 98.8 (sample 1). The same decks ran about 25% faster in the `.ci/run` of commit
+c8d8255 on this machine earlier the same day (tt 79.2 and 82.3, ss 90.5, ff 78.0 s a clock; 61 min
+wall). That run failed: three guard rows lacked the reason why their benches use no core rail, so
+their benches did not run. The machine's speed moves these figures by that much.
+A 40-clock run takes 52-76 minutes against the plan's 25-minute budget for a heavy run (design notes:
+run time of the whole macro); the macro bench allows 90. The longest macro run (ss) sets the wall
+time of the whole CI: 79 minutes, inside the 90-minute budget (the limit is 120) but with little
+room, and more than twice the 30-minute aim. Once the two runs that stop run whole, the macro bench
+takes about 430 CPU-minutes at the slower speed, and the wall time is still set by the ss run.
 
 ## Set-up and use
 
@@ -72,7 +109,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
     make          # the main job: the whole macro on transistors at typical, its figures printed
-    make check    # what CI runs (.ci/run installs the Python packages first): the tests, the whole
+    make check    # what CI runs: installs the Python packages (pytest), then the tests, the whole
                   # sign-off `signoff run signoff/ridge.toml`, then the open items of signoff/pending
 
 The project needs the installed sign-off command `signoff` (`signoff help`). Its last line is the

@@ -38,12 +38,23 @@ macro deck cut to 3 clocks, four runs sharing the machine): a Newton iteration t
 92% of it in loading the ~6,000 PSP devices, and a clock takes 330 timepoints once the
 regeneration window is paced. With reltol = 1e-4 and breakpoints every 40 ps over 4 ns a clock took
 about 156 s; breakpoints every 80 ps over 2 ns and reltol = 1e-3 bring it to about 75 s, so a
-40-clock run takes about 50 minutes, twice the plan's 25-minute budget a heavy run. In the
-sign-off runs, eight sharing the 8 cores, a clock took 93.6 s at tt and 103 s at ss: about 63 and
-69 minutes a run. The bench allows 90 minutes; the budget of the plan is wrong by a factor of
-three, and the locked rows do not move. Without pacing
-the latches stay near their metastable point and the island collapses (droop 950 mV). The figures
-of the whole `signoff run` are in the README.
+40-clock run takes about 50 minutes, twice the plan's 25-minute budget a heavy run. In two whole
+`.ci/run`s of the same decks on one machine, eight runs sharing the 8 cores, a clock took 79-91 s
+(commit c8d8255) and 99-113 s (commit c478ef1) over tt, ss and ff: 52-76 minutes a run, the
+machine's speed moving it by about 25%. The bench allows 90 minutes; the budget of the plan is
+wrong by a factor of two to three, and the locked rows do not move. Without pacing the latches stay
+near their metastable point and the island collapses (droop 950 mV). The CPU table of the whole CI
+is in the README.
+
+### Guard rows on bench rails voided the first whole run with them
+- Seen: in the `.ci/run` of commit c8d8255, signoff refused the rows select_balance,
+  neighbour_balance, shifter_flips and noise_ktc before running their benches: "the deck of bench
+  balance never uses {vdd}, which this row or its corners set", and CI failed.
+- Cause: those benches feed their circuit from a bench island supply (balance, noise) or set every
+  rail themselves (shift), so the corner's core rail never reaches them, and a row must say so.
+- Fix: each of those rows gives the reason in `signoff/ridge.toml`; the next run (commit c478ef1)
+  ran them and passed.
+
 ## Latch array
 
 ### Latch time constant near 500 ps at ss, -20 C (F12)

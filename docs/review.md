@@ -4,8 +4,9 @@ Each finding of the design review of the plan (Ridge design review, findings F1-
 of the second review of the plan (cases 1-4), with the test or run that shows it handled and its
 latest result. All figures are schematic (nothing is drawn yet). "signoff sim" is
 `signoff sim signoff/ridge.toml BENCH --corner C`; "scratch" is a project deck run by hand at one
-corner with the kit's models added; "sign-off run" is the whole `signoff run signoff/ridge.toml` of
-this commit (its report: build/signoff/ridge/report.json).
+corner with the kit's models added; "CI run" is the `.ci/run` of commit c478ef1 on a clean clone
+(8 cores, 2026-12-24: passed, SIGNOFF OPEN), whose whole `signoff run signoff/ridge.toml` ran every
+row; its figures for the locked rows are in the README. A project row named below runs in every CI.
 
 ## Findings of the design review
 
@@ -15,23 +16,23 @@ this commit (its report: build/signoff/ridge/report.json).
 | F2 | Code-by-code model draws invent trim gain; a shared clock net makes skew unmeasurable | pins: SN and RN are separate pins of ridge_latch and ridge_array16, tied in ridge_bank; the model tests come with the model | pins done (circuit); the model and its tests are not built (signoff/pending) |
 | F3 | .ac benches can't see "all latches switching"; CLK high parks the latches metastable | `loop` and `psrr` hold CLK low with the whole ridge_core at rest as the light load, and add a kit rppd resistor for the heavy end (≈70 uA); both print the island current at each operating point | scratch tt/ss/ff: light end 1.09/0.024/30.7 uA, heavy end 67.0/59.8/102 uA at code 0. The transient cross-checks (clock-start step, 100 kHz sine) are not built |
 | F4 | A partner latch steers its neighbour through the shadow XOR | XOR and shadow XOR driven from the T1 taps (ridge_array16, ridge_bank); `balance` bench: partner forced to 0 then 1; project row neighbour_balance (≤ 0.1 σn, tt, ss, ff) | signoff sim, no mismatch: neighbour_shift_sigma = 0.018 / 0.122 / 0.011 at tt / ss / ff (shift 0.0195 / 0.064 / 0.016 ps): missed at ss, -20 C; pending, cause not isolated (design notes: partner latch at ss, -20 C) |
-| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.2 pF cap_cmim feed-forward across the top segment | sign-off run: pm_deg = 83.4 / 85.1 / 79.1 deg at tt / ss / ff (worst of codes 0 and 7, both load ends; ≥ 45 locked). The .ac from the island to the OTA gate that shows the tap pole alone is not built |
-| F6 | hv devices over their rating when VDDA > 3.0 V | `startup` prints lv_max_v and hv_max_v over every start-up case | scratch: hv_max_v 3.303/3.004/3.603 V, lv_max_v 1.223/1.221/1.320 V at tt/ss/ff (1.320 V is the VDD rail itself at ff). Not printed by the macro bench |
+| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.2 pF cap_cmim feed-forward across the top segment | CI run: pm_deg = 83.4 / 85.1 / 79.1 deg at tt / ss / ff (worst of codes 0 and 7, both load ends; ≥ 45 locked). The .ac from the island to the OTA gate that shows the tap pole alone is not built |
+| F6 | hv devices over their rating when VDDA > 3.0 V | `startup` prints lv_max_v and hv_max_v over every start-up case | CI run: hv_max_v 3.303 / 3.004 / 3.603 V, lv_max_v 1.223 / 1.221 / 1.320 V at tt / ss / ff (1.320 V is the VDD rail itself at ff). Printed only; no row yet. Not printed by the macro bench |
 | F7 | The sampling edge is also the latches' reset edge | `hold` bench, codes 0 and 7: hold_ps, setup_ns; project row hold_margin (≥ 500 ps at the crossing ff, 85 C, VDD 1.08 V) | signoff sim at that crossing (VDDA 3.6 V, no mismatch): hold_ps = 2369.6, setup_ns = 196.16: met. At tt: hold_ps = 2577.9, setup_ns = 194.64 (signoff sim, not a row) |
 | F8 | Level shifters fail at rail combinations no locked corner reaches | `shift` bench: both shifters with their next stage, both directions, at every pairing of the low and high rails; project row shifter_flips (24 of 24, tt, ss, ff); DC current margin by hand | signoff sim: flips = 24 of 24 at tt, ss and ff (worst delays 568 ps lshift, 10.7 ns hvshift); met. Earlier scratch runs at sf and fs, -20 C: 24 of 24 each. Current margin: ridge_lshift 5.6× at ss and sf, -20 C (0.95 → 1.32 V); ridge_hvshift 11.8× at ss, 12.6× at sf, -20 C (1.08 → 3.6 V); ≥ 2× wanted |
-| F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | sign-off run: peak_v = 1.223 / 1.221 / 1.230 V and settle_us = 51.8 / 78.6 / 31.2 us at tt / ss / ff (≤ 1.32 V and ≤ 100 us locked). With IBIAS absent the island stays below 0.3 mV until the bias arrives (scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
+| F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | CI run: peak_v = 1.223 / 1.221 / 1.230 V and settle_us = 51.8 / 78.6 / 31.2 us at tt / ss / ff (≤ 1.32 V and ≤ 100 us locked). With IBIAS absent the island stays below 0.3 mV until the bias arrives (scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
 | F10 | The OTA runs out of output headroom at sf under full load | `regload` bench: DC load sweep 0-40 uA; project row ota_headroom (≥ 150 mV, tt, ss, ff) | signoff sim: headroom_mv = 739 / 590 / 871 at tt / ss / ff: met; scratch sf, -20 C, VDDA 3.0 V, wcs: 522 mV. Load regulation is 0.8-1.5 mV/uA (code 7, ss: 45 mV low at 40 uA) |
 | F11 | The count budget can't be met; the XOR needs a sum, not a count | `noise` bench gives σn; project row noise_ktc (σn over √(kT/C) of the node within 1.5× either way, tt, ss, ff); the entropy command with σs and the sum comes with the model | signoff sim: white node noise 884 / 814 / 970 uV at tt / ss / ff against √(kT/C) of 868 / 839 / 929 uV: vn_over_ktc 1.02 / 0.971 / 1.044, met. σs and the sum: not built |
 | F12 | τ can't reach the 100 ps target; 150 ps pushes power | `latch_m` τ for m = 1, 2, 4, 8 at ss -20/85 C; project row latch_tau_floor (the chosen m on a 0.92 V island, code 0 less the droop budget, ≤ 150 ps at ss, -20 and 85 C); `tau` and `power` | m = 4 chosen: signoff sim latch_m at ss gives 135.8 ps at -20 C and 80.2 ps at 85 C (m = 1/2/8: 207/162/119 ps at -20 C); met. The 125 ps schematic target of the plan is missed by the single latch at 0.92 V; tau_ps and power_uw: README |
-| F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the island voltage before each rising edge, the largest droop after one and the charge drawn from VDDA per clock; project row island_droop (≤ 30 mV, every corner, 2 samples); `tau` clocks all 8 banks | 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. Droop in the tau bench: 10.6 mV (ss, -20 C) and 15.1 mV (ss, 85 C); in the macro bench 20.0 and 20.1 mV at tt (two samples, sim macro), 25.3 mV at ff (sample 1) |
+| F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the island voltage before each rising edge, the largest droop after one and the charge drawn from VDDA per clock; project row island_droop (≤ 30 mV, every corner, 2 samples); `tau` clocks all 8 banks | 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. CI run: droop in the tau bench 10.6 mV (ss, -20 C) and 15.1 mV (ss, 85 C); in the macro bench 20.0 and 20.1 mV at tt (two samples), 16.9 mV at ss and 25.3 mV at ff (sample 1 each); charge drawn from VDDA a clock 7.7-8.0 pC at tt, 7.1 at ss, 10.6 at ff. island_droop stays pending while the ss and ff sample-2 runs stop early |
 | F14 | An OTA gain at the top of 25-35 dB breaks the 45° margin | `loop` prints A, UGB, the OTA pole and pm_deg, codes 0 and 7, both load ends; project rows ota_pole_ratio (≥ 5, worst case, tt, ss, ff) and loop_replica (the bench's copy of the regulator within 1 mV of the IP's) | signoff sim loop: A = 24.2-24.9 dB at tt / ss / ff (22-27 wanted); pole_ratio = 8.53 / 14.5 / 4.76, missed at ff (code 0, heavy end; 6.12 at code 7, heavy end): pending (design notes: open in the regulator); replica_dv_mv below 2e-9 mV at every corner: met |
-| F15 | The run-time budgets don't add up | timed macro runs; the wall time of one whole `signoff run` on 8 cores | 93.6 s a clock at tt (sim macro, sample 2, eight runs sharing 8 cores), so a 40-clock run takes about an hour against the plan's 25 min; 103 s a clock at ss (sample 1, 40 clocks in 69 min); the whole sign-off is about 80-90 min on 8 cores against the 30-minute aim (README) |
+| F15 | The run-time budgets don't add up | timed macro runs; the wall time of one whole `signoff run` on 8 cores | CI run: 101.2 / 105.6 s a clock at tt (two samples), 113.3 at ss, 98.8 at ff (eight runs sharing 8 cores), so a 40-clock run takes 66-76 min against the plan's 25 min; the whole `.ci/run` took 79 min wall and 574 CPU-minutes on 8 cores, inside the 90-minute budget and against the 30-minute aim. An earlier run of the same decks on this machine was about 25% faster (78-91 s a clock, 61 min wall). Per-bench CPU table: README |
 
 ## Cases of the second review of the plan
 
 | case | what was found | handled by | latest result |
 |---|---|---|---|
-| 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: the sign-off run's peak_v (worst 1.230 V) and settle_us (worst 78.6 us) include both cases; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
+| 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: the CI run's peak_v (worst 1.230 V) and settle_us (worst 78.6 us) include both cases; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
 | 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command, when built, measures each unit's skew at the 8 codes and at the trim temperature, -20 and 85 C as one vector, trims once at the trim temperature and reports the lowest hmin_95 over temperature at that code | not built yet: the rule stands in signoff/pending |
-| 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); the sign-off run's settle_us (worst 78.6 us, the late reference at ss) includes it |
+| 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); the CI run's settle_us (worst 78.6 us, the late reference at ss) includes it |
 | 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that reached 40 clocks (tt both samples, ss and ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
