@@ -2,13 +2,14 @@
 #   make          the main job: the whole macro at typical, its figures printed
 #   make check    what CI runs: tests, then the whole sign-off, then the open items
 #   make tables   regenerate the gm/ID and delay tables under benches/tables/
+#   make benches  regenerate the typed parts of the whole-macro decks under benches/inc/
 # Sign-off is the installed command `signoff`; only its last line SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
 CONFIG := signoff/ridge.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps macro test signoff pending check tables clean
+.PHONY: all deps macro test signoff pending check tables benches clean layout rules
 
 all: macro
 
@@ -41,6 +42,19 @@ check: deps
 
 tables:
 	$(PYTHON) benches/tables/make_tables.py
+
+# The drawn latch array (a build output, never committed); signoff/array.toml judges it.
+layout:
+	$(PYTHON) layout/ridge_array16.py --out build/layout/ridge_array16.gds
+
+# The kit's LU.b and wide-line space rules, measured on the drawn array (beside signoff's DRC).
+rules: layout
+	$(PYTHON) -m ridge.ihp_rules build/layout/ridge_array16.gds
+
+# The include files of benches/macro.sp and benches/power.sp (pacing, noise sources, select
+# sequence, saves, per-latch records); tests/test_generated.py checks that they are up to date.
+benches:
+	$(PYTHON) benches/gen/make_macro_inc.py
 
 clean:
 	rm -rf build

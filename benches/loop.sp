@@ -44,10 +44,10 @@ xs1  TRIM1 t1 t1b VDD VDDA VSS ridge_hvshift
 xs2  TRIM2 t2 t2b VDD VDDA VSS ridge_hvshift
 vi   gmg  gmga dc 0 ac {vin}
 ii   VSS  gmg  dc 0 ac {iin}
-xgm  pg   gmg  gs   VSS  sg13_hv_nmos w=4u l=1u ng=1 m=1
-xrs  gs   VSS  VSS rhigh w=0.5u l=30.78u m=1
-xpdi pg   pg   VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 m=1
-xpas VISL pg   VDDA VDDA sg13_hv_pmos w=40u l=1u ng=20 m=1
+xgm  pg   gmg  gs   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xrs  gs   VSS  VSS rhigh w=0.5u l=10u m=1
+xpdi pg   pg   VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+xpas VISL pg   VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=40 m=1
 xcl  VISL VSS  cap_cmim w=100u l=100u m=11
 .ends reg_tian
 

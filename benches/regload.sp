@@ -4,8 +4,9 @@
 *   visl_err_mv_<code>_<load>  VISL less its nominal value (0.95 V + k x 35.7 mV), load 0 or 40 uA
 *   ota_out_v_<code>_40        OTA output (the Gm gate) at 40 uA
 *   headroom_mv_<code>         OTA output headroom at 40 uA: how far the output can still rise before
-*                              its input-pair device leaves saturation, Vsd - Vdsat of that device
-*   in_sat_mv_<code>           saturation margin of the other input device, Vsd - Vdsat, at 40 uA
+*                              a device of its output branch leaves saturation: the lesser of
+*                              Vsd - Vdsat of the output cascode (xc2) and of its input device (xp2)
+*   in_sat_mv_<code>           saturation margin of the other input device (xp1), Vsd - Vdsat, at 40 uA
 *   headroom_mv, in_sat_mv     the worst of both codes over the whole sweep
 *   load_reg_mv_per_ua_<code>  VISL change per uA of load, 0-40 uA
 * Load: a bench current source from the island, 0-40 uA in 5 uA steps, beside the divider inside the
@@ -46,8 +47,11 @@ foreach c 0 7
     let vnom = 0.95 + 7 * 0.0357
   end
   let err = 1000 * (v(visl{$c}) - vnom)
-  let hd = 1000 * (v(x{$c}.xota.tail) - v(x{$c}.gmg) - @n.x{$c}.xota.xp2.nsg13_hv_pmos[vdss])
-  let sm = 1000 * (v(x{$c}.xota.tail) - v(x{$c}.xota.d1) - @n.x{$c}.xota.xp1.nsg13_hv_pmos[vdss])
+  * ridge_ota has PMOS cascodes (xc1, xc2) under its input pair: the output branch is xp2 then xc2
+  let hdc = 1000 * (v(x{$c}.xota.c2) - v(x{$c}.gmg) - @n.x{$c}.xota.xc2.nsg13_hv_pmos[vdss])
+  let hdp = 1000 * (v(x{$c}.xota.tail) - v(x{$c}.xota.c2) - @n.x{$c}.xota.xp2.nsg13_hv_pmos[vdss])
+  let hd = (hdc + hdp - abs(hdc - hdp)) / 2
+  let sm = 1000 * (v(x{$c}.xota.tail) - v(x{$c}.xota.c1) - @n.x{$c}.xota.xp1.nsg13_hv_pmos[vdss])
   let n = length(err)
   let e0 = err[0]
   let e40 = err[n-1]
