@@ -204,13 +204,8 @@ if7_15 xdut.xcore.xb7.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
 * whole-macro operating point). The island and the regulator's internal nodes start at the
 * regulator's operating point for the code, every other node at 0 V; the core charges from the
 * island long before the first clock edge at 200 ns.
-.param visl_ic = {0.9602 + hold_code*0.0357}
-.ic v(xdut.visl)={visl_ic} v(xdut.xreg.xcl.1)={visl_ic} v(xdut.xreg.xdiv.xcff.1)={visl_ic}
-+ v(xdut.xreg.fb)=0.606 v(xdut.xreg.gmg)=0.551 v(xdut.xreg.gs)=0.0105 v(xdut.xreg.pg)={vdda-0.639}
-+ v(xdut.xreg.vrf)=0.6 v(xdut.xreg.xcf.1)=0.6 v(vref)=0.6 v(xdut.xreg.xota.d1)=0.659
-+ v(xdut.xreg.xota.tail)={vdda-1.443} v(xdut.xreg.xota.nf1)={vdda-1.919} v(xdut.xreg.xota.en)={vdda}
-+ v(xdut.xreg.xota.dis)=0 v(xdut.xreg.xota.xcen.1)={vdda} v(xdut.xreg.xota.xcpo.1)={vdda}
-+ v(ibias)={vdda-1.188}
+.param visl_ic = {0.9485 + hold_code*0.0356}
+.include benches/inc/reg_ic.inc
 .tran 0.1n 1450n 0 2n uic
 .control
 let hold = 1

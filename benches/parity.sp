@@ -58,7 +58,8 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 * --- run length (.tran)
 .include benches/inc/parity_tran.inc
 .control
-option reltol=1e-3
+* the sign-off's relative tolerance (1e-4): with 1e-3 the run stopped with "timestep too small"
+* 2.3 ns after the falling edge at 3.0 us (design notes); this bench is short enough to afford it
 run
 * expected parity of each cycle, PAR and RND against it, and the inputs seen to flip the output
 .include benches/inc/parity_meas.inc

@@ -72,13 +72,8 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 * DC point at tt, with the VDDA-related nodes following {vdda}) and every other node at 0 V. The
 * core charges from the island in the first tens of ns, well before the first clock edge at 200 ns;
 * the regulator then holds the island at its own value for the corner.
-.param visl_ic = {0.9602 + 7*0.0357}
-.ic v(xdut.visl)={visl_ic} v(xdut.xreg.xcl.1)={visl_ic} v(xdut.xreg.xdiv.xcff.1)={visl_ic}
-+ v(xdut.xreg.fb)=0.606 v(xdut.xreg.gmg)=0.551 v(xdut.xreg.gs)=0.0105 v(xdut.xreg.pg)={vdda-0.639}
-+ v(xdut.xreg.vrf)=0.6 v(xdut.xreg.xcf.1)=0.6 v(vref)=0.6 v(xdut.xreg.xota.d1)=0.659
-+ v(xdut.xreg.xota.tail)={vdda-1.443} v(xdut.xreg.xota.nf1)={vdda-1.919} v(xdut.xreg.xota.en)={vdda}
-+ v(xdut.xreg.xota.dis)=0 v(xdut.xreg.xota.xcen.1)={vdda} v(xdut.xreg.xota.xcpo.1)={vdda}
-+ v(ibias)={vdda-1.188}
+.param visl_ic = {0.9485 + 7*0.0356}
+.include benches/inc/reg_ic.inc
 .control
 * looser relative tolerance: the figures here are logic levels and averages, and it halves the
 * run time (design notes: run time of the whole macro)

@@ -15,6 +15,11 @@ Ridge tau: small-signal regeneration time constant of a latch in its array, all 
 * visl_edge_v (the island before the test edge) and droop_mv (its fall there).
 * The bench drives the top clock tree net through 100 ohm with the bank net's edge, at the idle
 * island level (visl_v), as the core's island clock buffer would.
+* Start: from initial conditions (uic), as the whole macro's decks: the DC point of eight extracted
+* banks with the regulator did not converge at ss (design notes: tau bench's operating point). The
+* island and the regulator's slow nodes start at the regulator's own operating point, every other
+* node at 0 V; the first rising edge comes at 200 ns, after the banks have charged from the island
+* and the island has recovered.
 .include circuit/ridge_hvshift.spice
 .include circuit/ridge_divider.spice
 .include circuit/ridge_ota.spice
@@ -26,7 +31,7 @@ Ridge tau: small-signal regeneration time constant of a latch in its array, all 
 .include circuit/ridge_array16.spice
 .include circuit/ridge_bank.spice
 
-.param visl=0.95 t0=1.05n tedge=80p
+.param visl=0.95 t0=200.05n tedge=80p
 * --- island: the regulator at code 0
 Vdda vdda_s 0 {vdda}
 Rdda vdda_s vdda 1
@@ -37,8 +42,8 @@ Rref vref_s vref 1k
 Ibias ibias 0 2u
 Rtr tr 0 1k
 xreg vdda vdd 0 vref ibias tr tr tr isl ridge_regulator
-* --- top clock tree net: 2.5 MHz, first rise at 1 ns, through 100 ohm
-Vck ck_s 0 pulse(0 {visl} 1n {tedge} {tedge} {200n-tedge} 400n)
+* --- top clock tree net: 2.5 MHz, first rise at 200 ns, through 100 ohm
+Vck ck_s 0 pulse(0 {visl} 200n {tedge} {tedge} {200n-tedge} 400n)
 Rck ck_s ckt 100
 Cwckt ckt 0 40f   ; estimated wire load of the top tree, as in ridge_core
 * --- the test latches' SN: aligned with the bank clock net's edge (t0, tedge set below)
@@ -46,20 +51,28 @@ Vsn sn_s 0 pulse(0 {visl} {t0} {tedge} {tedge} {200n-tedge} 400n)
 * --- eight test banks, their neighbours' noise, the integration pacing (generated)
 .include benches/inc/tau_banks.inc
 .options klu
+* --- initial conditions: the regulator's operating point at code 0 (tt, 20 uA of island load, a
+* regulator-only op; as benches/inc/reg_ic.inc for the whole macro), VDDA-related nodes on {vdda}
+.ic v(isl)=0.9485 v(xreg.xcl.1)=0.9485 v(xreg.xdiv.xcff.1)=0.9485
++ v(xreg.fb)=0.599 v(xreg.gmg)=0.589 v(xreg.gs)=0.0154 v(xreg.pg)={vdda-0.654}
++ v(xreg.vrf)=0.6 v(xreg.xcf.1)=0.6 v(vref)=0.6 v(xreg.xota.d1)=0.840
++ v(xreg.xota.en)={vdda} v(xreg.xota.dis)=0 v(xreg.xota.xcen.1)={vdda}
++ v(xreg.xota.xcpo.1)={vdda} v(ibias)={vdda-1.188}
 
 .control
 set num_threads=1
 let keep = vector(3)
-* 1) the idle island and the bank clock net's edge, from a short run past the first rise
+* 1) the idle island and the bank clock net's edge, from a run past the first rise
 save v(isl) v(ckl0)
-tran 5p 2.5n 0 5p
-meas tran visl_v find v(isl) at=0.9n
+tran 0.1n 201.5n 0 1n uic
+meas tran visl_v find v(isl) at=199.9n
 let vh = visl_v/2
 let v1 = visl_v/10
 let v9 = visl_v*0.9
-meas tran tck when v(ckl0)=$&vh rise=1
-meas tran tck1 when v(ckl0)=$&v1 rise=1
-meas tran tck9 when v(ckl0)=$&v9 rise=1
+* (from 150 ns: the bank clock net moves at the start from initial conditions)
+meas tran tck when v(ckl0)=$&vh td=150n rise=1
+meas tran tck1 when v(ckl0)=$&v1 td=150n rise=1
+meas tran tck9 when v(ckl0)=$&v9 td=150n rise=1
 let te = (tck9 - tck1)/0.8
 let t0n = tck - te/2
 alterparam t0 = $&t0n
@@ -71,14 +84,14 @@ let keep[2] = visl_v
 destroy all
 reset
 * 2) nclk clocks; the last rising edge is the test edge
-let tlast = 1n + (nclk - 1)*400n
+let tlast = 200n + (nclk - 1)*400n
 let tstopv = tlast + 3.6n
 save v(isl) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7)
 save v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) v(tq7)
-tran 1n $&tstopv 0 5n
+tran 1n $&tstopv 0 5n uic
 let k = 0
 while k < nclk
-  let tk = 0.9n + k*400n
+  let tk = 199.9n + k*400n
   meas tran vr find v(isl) at=$&tk
   echo visl_rise_$&k = $&vr
   if k < nclk - 1

@@ -33,7 +33,8 @@ OUT = os.path.join("benches", "inc", "tau_banks.inc")
 SCRIPT = "benches/gen/make_tau_inc.py"
 
 NCLK = 6                # clocks; the last rising edge is the test edge (the island settles in 2-3)
-FIRST_RISE = 1.0        # ns
+FIRST_RISE = 200.0      # ns: the deck starts from initial conditions (uic); the core's nodes charge
+                        # from the island and the island recovers before the first edge
 PERIOD = 400.0          # ns, 2.5 MHz
 TEST_UNIT = 5
 SKEWS_PS = (0.5, 1, 2, 3, 5, 7, 10, 50)   # RN after SN, one a bank
@@ -42,6 +43,7 @@ PACE_WINDOW = 3.0       # ns after each edge
 TEST_STEP = 0.01        # ns at the test edge: tau is about 100 ps
 TEST_WINDOW = (-0.3, 3.5)
 NOISE_SIGMA_V = "0.2"   # V into a 1 uA/V transconductance: 200 nA, as the macro's per-cycle noise
+NOISE_TD = FIRST_RISE - 1.0   # ns: a new noise value 1 ns before each rising edge
 
 
 def header(what):
@@ -92,7 +94,7 @@ def noise_lines():
     out = []
     for i in range(16):
         if i != TEST_UNIT:
-            out.append(f"vnz{i} nz{i} 0 dc 0 trrandom(2 400n 0 {NOISE_SIGMA_V} 0)")
+            out.append(f"vnz{i} nz{i} 0 dc 0 trrandom(2 400n {NOISE_TD:g}n {NOISE_SIGMA_V} 0)")
     return out
 
 

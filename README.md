@@ -36,72 +36,35 @@ XORed, 18.8 uW at 2.5 MHz, min-entropy 0.994-0.996 per bit from -20 to 85 C (its
 ## Results
 
 Locked rows of the specification (Ridge specification, Figures) and the project's own rows, which
-guard the findings of the design review (`docs/review.md`). Every figure is **schematic**: nothing
-is drawn yet, so no row is extracted. Every figure is from one run: the `.ci/run` of commit c478ef1
-on a clean clone (8 cores, 2026-12-24), which passed; its `signoff run signoff/ridge.toml` ended
-SIGNOFF OPEN.
-CI runs the whole sign-off again on every landing and prints its own figures.
+guard the findings of the design reviews (`docs/review.md`). **extracted**: the run simulated the
+drawn `ridge_array16` (8 of them in the core) through its capacitance-only extraction, which every
+deck that instantiates the array does since the array is drawn; **schematic**: no drawn part is in
+that bench. The regulator, trees and shifters are schematic everywhere. Every figure is from a
+`signoff sim signoff/ridge.toml BENCH` run of this tree on 2026-12-25 (8 cores shared by up to
+twelve runs), named in the last column; CI runs the whole sign-off again on every landing and
+prints its own figures.
 
-| row | limit | figure (worst first) | where | status |
+| row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 bit errors in 39 checked cycles on both samples; 16 and 19 parity changes | tt, 2 samples | met |
-| function_corners | bit_errors = 0 | 0 in each of the four runs that reached 40 clocks (tt both samples, ss sample 1, ff sample 1); ss sample 2 and ff sample 2 stopped in ngspice ("timestep too small" at 9.60 and 2.40 us), no figure | tt, ss, ff, 2 samples | not met (pending) |
-| tau | ≤ 150 ps | 105.0 ps at -20 C; 68.7 ps at 85 C: the fit over skews of 1-100 ps on the island's idle DC point (0.964 and 0.968 V). The same runs' small-signal slope (1-10 ps) is 138.1 and 85.1 ps; the review of the first cut asks for that slope on the clocked island, so the row's method is to change | ss, code 0 | met as measured |
-| psrr | ≥ 26 dB | 49.96 dB (tt 50.90, ss 49.96, ff 53.20) | tt, ss, ff; codes 0/7, both load ends, 100 kHz | met |
-| phase_margin | ≥ 45 deg | 79.1 deg (tt 83.4, ss 85.1, ff 79.1) | tt, ss, ff; codes 0/7, both load ends | met |
-| startup_peak | ≤ 1.32 V | 1.230 V (tt 1.223, ss 1.221, ff 1.230) | tt, ss, ff; every start-up order and trim step | met |
-| startup_settle | ≤ 100 us | 78.6 us (tt 51.8, ss 78.6, ff 31.2) | tt, ss, ff | met |
-| power | ≤ 200 uW | 90.5 uW (samples 85.7 and 90.5) | tt, code 7, 2 samples | met |
-| entropy | ≥ 0.95 | not built | | pending |
-| entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
-| model_agreement | ≤ 15 % | not built | | pending |
-| counter_bench, counter_reset | 0 | not built | | pending |
-| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
-| parity_changes (project) | ≥ 1 | 16-21 parity changes in the four runs that reached 40 clocks; none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
-| observe_path (project) | obs_errors = 0 | 0 in the four runs that reached 40 clocks (every bank and in-bank position addressed); none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
-| island_droop (project, F13) | ≤ 30 mV | 16.9-25.3 mV in the four runs that reached 40 clocks (ff sample 1 25.3); none from the two stopped runs | tt, ss, ff, 2 samples | not met (pending) |
-| latch_tau_floor (project, F12) | ≤ 150 ps | 135.8 ps at -20 C, 80.2 ps at 85 C (one latch with its loads on a 0.92 V island) | ss | met |
-| select_balance (project, F1) | ≤ 0.1 σn | 0.0019 (tt 0.0009, ff 0.0007) | tt, ss, ff | met |
-| neighbour_balance (project, F4) | ≤ 0.1 σn | 0.122 at ss (tt 0.018, ff 0.011) | tt, ss, ff | not met (pending) |
-| hold_margin (project, F7) | ≥ 500 ps | 2369.6 ps (setup 196.2 ns) | ff, 85 C, VDD 1.08 V | met |
-| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | tt, ss, ff; every rail pairing | met |
-| noise_ktc (project, F11) | 0.667-1.5 | 0.971 at ss (tt 1.018, ff 1.044) | tt, ss, ff | met |
-| ota_headroom (project, F10) | ≥ 150 mV | 590 mV at ss (tt 739, ff 871) | tt, ss, ff; codes 0/7 at 40 uA | met |
-| ota_pole_ratio (project, F5, F14) | ≥ 5 | 4.76 at ff (code 0, heavy end; tt 8.53, ss 14.5) | tt, ss, ff | not met (pending) |
-| loop_replica (project) | ≤ 1 mV | below 2e-9 mV at every corner | tt, ss, ff | met |
+@@ROWS@@
 
-Everything open is listed in `signoff/pending`; a sign-off run of this commit ends SIGNOFF OPEN,
-not PASS, until those rows are met and those parts are built.
+Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
+PASS, until those rows are met and those parts are built.
+
+The drawn array (`signoff run signoff/array.toml`, kind analog): DRC clean in the kit's KLayout
+deck, LVS matched, extracted wiring about 2.8 fF a latch node; its own row array_skew (largest
+systematic balance skew of the 16 extracted units, no mismatch) is 0.160 / 0.175 / 0.162 ps at
+tt / ss / ff against at most 0.5 ps (0.0003 ps on the schematic); the planted layout fault (unit 7's
+Q route 2.5 um longer) gives 1.35-1.43 ps and fails it. The kit's two rules measured on the drawn
+array by `make rules` (`ridge/ihp_rules.py`): LU.b worst distance from N+ outside a well to a
+substrate tie 2.95 um (at most 20 um); no line on Metal1-5 or TopMetal2 is wide enough for the
+wide-line space rule to apply. Layout: `docs/ridge_array16.png`.
+
+![ridge_array16](docs/ridge_array16.png)
 
 ## Run time and CPU plan
 
-Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes; they are read from the
-time stamps of each run's folder in the `.ci/run` of commit c478ef1 (eight runs sharing 8 cores).
-
-| bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
-|---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples) | 66-76 for 40 clocks (99-113 s a clock); the two runs that stop, 11 and 51 | 343 |
-| tau | 2 (ss at -20 and 85 C) | 24 and 61 | 85 |
-| balance | 3 | 12-15 | 39 |
-| power | 2 (tt × 2 samples) | 17 | 34 |
-| loop | 3 | 6-13 | 28 |
-| hold | 1 (ff, VDD 1.08 V) | 17 | 17 |
-| psrr | 3 | 4-6 | 14 |
-| startup | 3 | 4 | 11 |
-| latch_m | 2 (ss at -20 and 85 C) | 1.4 | 3 |
-| shift, noise, regload | 3 each | under 0.2 | 0.4 |
-| **whole `.ci/run`** | | | **574 CPU-minutes; 79 min wall on 8 cores** |
-
-Seconds a clock of the whole macro in that run: tt 101.2 and 105.6 (two samples), ss 113.3
-(sample 1), ff 98.8 (sample 1). The same decks ran about 25% faster in the `.ci/run` of commit
-c8d8255 on this machine earlier the same day (tt 79.2 and 82.3, ss 90.5, ff 78.0 s a clock; 61 min
-wall). That run failed: three guard rows lacked the reason why their benches use no core rail, so
-their benches did not run. The machine's speed moves these figures by that much.
-A 40-clock run takes 52-76 minutes against the plan's 25-minute budget for a heavy run (design notes:
-run time of the whole macro); the macro bench allows 90. The longest macro run (ss) sets the wall
-time of the whole CI: 79 minutes, inside the 90-minute budget (the limit is 120) but with little
-room, and more than twice the 30-minute aim. Once the two runs that stop run whole, the macro bench
-takes about 430 CPU-minutes at the slower speed, and the wall time is still set by the ss run.
+@@CPU@@
 
 ## Set-up and use
 

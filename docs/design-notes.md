@@ -107,6 +107,25 @@ is in the README.
 - Fitting the white level at 1 and 10 GHz overstated it by about 8%, since the input-referred noise
   rises above about 5 GHz; the fit now uses 100 MHz and 1 GHz.
 
+## Drawn array
+
+### Systematic skew of the drawn array: QB's route kicked by the tail nodes
+- Seen: the first drawing of ridge_array16 gave each unit a systematic balance skew of 0.38 ps at
+  tt (`array_skew` on the extracted array, no mismatch, no noise; 0.0003 ps on the schematic).
+- Cause: QB's Metal2 track ran just below the gate-contact row, next to the tops of the contact
+  columns of the clock-NMOS tail nodes (na, nb), which fall on the clock edge and couple into QB
+  only; Q's track above the contacts saw no such neighbour.
+- Fix: the channel between the NMOS and PMOS rows is 0.5 um taller (LIFT in
+  `layout/ridge_array16.py`), which moves both tracks away: 0.16 ps at tt (0.11 ps with 0.8 um, for
+  0.24 fF more on each latch node instead of 0.15 fF). `signoff run signoff/array.toml`: 0.160 /
+  0.175 / 0.162 ps at tt / ss / ff, against at most 0.5 ps (the noise as skew is about 0.5 ps at
+  ss, -20 C).
+
+### What the extraction adds
+- About 2.8 fF of wiring on each latch node (signoff's pex figure). The balance guards moved with it (`signoff sim balance`, extracted):
+  neighbour_shift_sigma at ss, -20 C fell from 0.122 (schematic) to 0.079, now within the 0.1 wanted;
+  σn as skew at ss is 0.467 ps (0.527 on the schematic).
+
 ## Island regulator
 
 ### Trim mux switches wired with swapped pins
@@ -144,19 +163,36 @@ is in the README.
 - The loop bench took 20 min at tt because it re-parsed the netlist for every case; it now changes
   the bench switches with `alter` on one netlist and uses KLU: 5.7 min at tt.
 
-### Open in the regulator
-- The OTA pole is 4.76 x UGB at ff, code 0, heavy end (6.12 at code 7, heavy end; 12.5-17.0 at
-  the light ends), against >= 5 x wanted (F14; row ota_pole_ratio, signoff sim loop at tt, ss and
-  ff). Since the banks' decoupling was rewired the light end draws 2.9-3.4 uA at ff, so the light
-  ends have margin; the heavy end's 76 uA raises the UGB to 1.87 MHz against an OTA pole of 8.9 MHz.
-  The phase margin stays >= 79.1 deg there. tt (8.53) and ss (14.5) meet the ratio.
-- Load regulation is 1.0-1.5 mV/uA: at code 0, ss, 40 uA puts the island 35 mV low (0.915 V). The
-  OTA gain is held to 22-27 dB for the margin (F14), so the OTA output must swing about 0.4 V over
-  the load range. Not yet improved.
+### The island did not hold its code (R1, R2)
+- Seen: load regulation of 1.0-1.5 mV/uA (`regload`): at code 0, ss, 40 uA of load put the island
+  35 mV low, two thirds of a code step; the OTA pole stood at 4.76 x UGB at ff, code 0, heavy end
+  (`loop`), against >= 5 wanted; and the OTA's input pair and mirror were small devices sized for
+  gain, not for matching (the review's R2 asks for sigma of VISL <= 10 mV).
+- Cause: the loop's transconductance was held low for the phase margin (F14), so the OTA's output
+  had to swing about 0.4 V over the load range with 22-27 dB of gain; the OTA's currents were too
+  low for its output pole to stay 5 x above the heavy end's UGB at ff; the devices were sized for
+  gain (long), not for matching.
+- Fix (ridge_regulator, ridge_ota): pass device 40 units (K = 40, 80/0.5 um in 40 fingers), Gm
+  source resistor 33 kOhm (was 100 kOhm), so the loop's transconductance at the heavy end is 3.2 x
+  the first cut's at tt; OTA tail 8 uA (4:1 copy of the bias); input pair 28/0.7 um in 4 fingers
+  (19.6 um2 each) and mirror 5/4 um (20 um2), both sized for matching; PMOS cascodes with their
+  gates on VSS keep the pair's drain and Miller capacitance off the output; the gain is set by an
+  explicit rhigh load (123 kOhm) to a replica of the Gm stage, so that at zero input the output rests
+  at the Gm gate's mid-range voltage and the finite gain spends its error evenly on both sides of
+  the code.
+- Result (schematic regulator; `signoff sim signoff/ridge.toml island`, no mismatch):
+  island_error 12.7 / 10.2 / 15.6 mV at tt / ss / ff (<= 18 mV, half a code step); the four
+  signed errors at ff are +12.1 and -12.9 mV (code 0 at 0 and 40 uA) and +15.6 and -15.1 mV
+  (code 7). Over 30 mismatch samples at tt the island's sigma is 5.08 mV at code 0 and 6.56 mV at
+  code 7 (<= 10 mV); single samples sit up to 30 mV from their code, which the production trim
+  absorbs because it picks the code by the latches' ones-fractions, not by voltage.
+  `signoff sim signoff/ridge.toml loop` with the extracted array as the light load: pole ratio
+  7.67 / 6.19 / 10.24 at tt / ss / ff (worst of codes 0 and 7, both load ends; >= 5), phase
+  margin 71.8 / 69.1 / 75.1 deg, OTA gain 18.0-27.8 dB.
 - The loop bench carries a copy of ridge_regulator with the Tian probe inserted (the probe needs a
   series source that the IP may not contain); it prints replica_dv_mv, the difference between the
-  copy's and the IP's island voltage at the operating point, as a guard. A change to
-  ridge_regulator must be made in the copy too.
+  copy's and the IP's island voltage at the operating point, as a guard (below 5e-10 mV at every
+  corner in the runs above). A change to ridge_regulator must be made in the copy too.
 
 ## Top and whole-macro benches
 
@@ -214,6 +250,33 @@ is in the README.
   39 checked cycles) and then stopped at 16.20 us, at a 41st rising edge that the run did not need
   and the pacing did not cover; ngspice's error voided the run. The run now ends at 16.15 us, 150 ns
   after the 40th falling edge.
+
+### Initial conditions of the reworked regulator stopped the ff run at 1.9 ns
+- Seen: with the OTA's new internal nodes (tail, cascode sources, replica) added to the macro's
+  `.ic` at their tt values, ff sample 1 stopped at 1.93 ns with "timestep too small" at the
+  reference node (signoff sim macro at ff, extracted array). A copy of that run cut to 10 ns
+  stopped at the same time; the same copy with the first cut's shorter `.ic` list ran through.
+- Cause: forcing the fast OTA nodes to tt values that disagree with the ff devices gives a stiff
+  first few ns; leaving out either the cascode nodes or the replica nodes was enough.
+- Fix: `benches/inc/reg_ic.inc` (one file for macro, power and hold) sets only the slow nodes:
+  island, reference filter, Gm and pass gates, the bias detector's state; the OTA's tail, cascode
+  and replica nodes settle from their own devices.
+
+### Tau bench's operating point with the extracted banks
+- Seen: with the eight banks extracted, the tau bench's DC point failed at ss at both -20 and
+  85 C (gmin and source stepping fail, then "timestep too small" in the transient operating
+  point); the same deck with the schematic array converged (scratch op at ss, -20 C: island
+  0.9595 V). `.nodeset` on the regulator's nodes did not help.
+- Fix: the tau bench starts from initial conditions like the whole macro's decks (the regulator's
+  slow nodes, `uic`) and clocks from 200 ns. A slip on the way: the bank clock edge's 10% crossing
+  was then found in the first picoseconds, as the nodes leave 0 V, which made the bench's clock edge
+  250 ns long and stopped the run at 431 ns; the edge measures now start at 150 ns.
+
+### Parity bench stopped at a reset edge
+- Seen: the forced-pattern parity bench (25 clocks, bench island) stopped at tt at 3.002 us,
+  2.3 ns after a falling edge, with "timestep too small" at the clock node, with reltol = 1e-3.
+- Fix: the bench runs at the sign-off's reltol = 1e-4 (it has no pacing and a 50 ns longest step,
+  so it can afford it).
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).

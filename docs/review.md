@@ -36,3 +36,20 @@ row; its figures for the locked rows are in the README. A project row named belo
 | 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command, when built, measures each unit's skew at the 8 codes and at the trim temperature, -20 and 85 C as one vector, trims once at the trim temperature and reports the lowest hmin_95 over temperature at that code | not built yet: the rule stands in signoff/pending |
 | 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider draws 1.2-1.5 uA and serves as the island bleed | fixed: 47-68 us (scratch, tt/ss/ff); the CI run's settle_us (worst 78.6 us, the late reference at ss) includes it |
 | 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that reached 40 clocks (tt both samples, ss and ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
+
+## Review of the first cut (R1-R8)
+
+Figures below are from `signoff sim` runs of this tree (2026-12-25, 8 cores shared by up to twelve
+runs): "extracted" where the run simulated the drawn ridge_array16 through its capacitance-only
+extraction (every deck that instantiates the array), "schematic" otherwise.
+
+| # | finding | test or run | latest result |
+|---|---|---|---|
+| R1 | The island sits far under its code while clocked | ridge_regulator reworked (K = 40, Rs 33 kOhm, OTA tail 8 uA with cascodes, explicit load to a Gm replica); `island` bench (regulator alone, codes 0 and 7, loads 0 and 40 uA), project row island_error (≤ 18 mV, tt, ss, ff); `macro` prints the clocked island's mean (visl_mean_mv) | island_error 12.7 / 10.2 / 15.6 mV at tt / ss / ff (schematic regulator): met. Load regulation 0.36-0.77 mV/uA (`regload`, was 1.0-1.5). Clocked island: @@R1MACRO@@ |
+| R2 | The OTA's offset moves the island by 30-40 mV (1σ) | input pair 28/0.7 um (19.6 um²) and mirror 5/4 um (20 um²); project rows island_sigma_code0 and island_sigma_code7 (σ of VISL over 30 fixed-seed samples at tt, ≤ 10 mV) | σ = 5.08 mV at code 0 and 6.56 mV at code 7 (30 samples, tt): met. Single samples lie up to 30 mV from their code; the trim picks its code by the latches' ones-fractions, not by voltage |
+| R3 | τ is measured on an idle island by a fit that leans on large skews | `tau`: the small-signal slope over 1-10 ps on the extracted array, after 6 clocks of all eight banks on the regulator at code 0; prints the island at the test edge and the local slopes from 0.5 to 50 ps | @@R3@@ |
+| R4 | Two of six macro runs stop in the solver at the latches' reset | pacing placed from the island clock's edges: after each falling edge a breakpoint every 0.2 ns from 0.9 to 9.5 ns (covers the reset behind the delay cells and the trees behind it); `.ic` of the reworked regulator limited to its slow nodes | @@R4@@ |
+| R5 | The review's guards do not run in CI | project rows select_balance, neighbour_balance (F1, F4), hold_margin (F7), shifter_flips (F8), noise_ktc (F11), ota_headroom (F10), ota_pole_ratio (F5, F14), loop_replica, island_droop (F13), latch_tau_floor (F12): every one in `signoff/ridge.toml`, so CI runs each | extracted where the bench holds the array: neighbour_shift_sigma 0.0021 / 0.079 / 0.0016 and sel_shift_sigma 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (met; the schematic's 0.122 at ss is gone); ota_pole_ratio 7.67 / 6.19 / 10.24 (met); ota_headroom 212 / 225 / 186 mV (met); loop_replica below 5e-10 mV; @@R5@@ |
+| R6 | The function rows pass with a parity-tree input missing | `parity` bench: the 128-latch core on a bench island, latch states forced by bench currents (two all-zero cycles, a walking thermometer through the 16 inputs of bank 0, then one latch in each of banks 1-7); PAR and RND checked each cycle; project rows parity_errors (= 0) and parity_inputs (24 of 24 inputs seen to flip both) | @@R6@@ |
+| R7 | Script-typed decks without their script | `benches/gen/make_macro_inc.py` and `benches/gen/make_tau_inc.py` write every machine-typed part (pacing, noise sources, select sequence, saves, records, forced patterns, tau banks) into `benches/inc/*.inc`, each headed GENERATED; the decks are hand-written and short; `tests/test_generated.py` fails if an include differs from what its script writes | the decks: macro.sp 81 lines, power.sp 92, parity.sp 67, tau.sp 148; the test passes (pytest, this tree) |
+| R8 | CI time grows with every remaining part | the README's CPU table from timed runs; the whole `.ci/run` on a clean clone | @@R8@@ |
