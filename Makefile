@@ -10,7 +10,7 @@ CONFIG := signoff/ridge.toml
 ARRAY := signoff/array.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity
+.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity guards
 
 all: macro
 
@@ -79,6 +79,11 @@ crossings:
 # each locked corner: too long for CI (design notes), so recorded.
 parity: layout
 	signoff sim benches/recorded/parity.toml parity -j 3 --out build/parity
+
+# The review guards that CI does not hold (benches/recorded/guards.toml): select and neighbour
+# balance at tt, ss and ff (F1, F4) and the hold margin at fast, hot, low core rail (F7).
+guards: layout
+	signoff sim benches/recorded/guards.toml balance hold -j 4 --out build/guards
 
 clean:
 	rm -rf build

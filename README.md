@@ -39,49 +39,116 @@ Locked rows of the specification (Ridge specification, Figures) and the project'
 guard the findings of the design reviews (`docs/review.md`). **extracted**: the run simulated the
 drawn `ridge_array16` (8 of them in the core) through its capacitance-only extraction, which every
 deck that instantiates the array does since the array is drawn; **schematic**: no drawn part is in
-that bench. The regulator, trees and shifters are schematic everywhere. Every figure is from a
-`signoff sim signoff/ridge.toml BENCH` run of this tree on 2026-12-25 (8 cores shared by up to
-twelve runs), named in the last column; CI runs the whole sign-off again on every landing and
-prints its own figures.
+that bench. The regulator, trees and shifters are schematic everywhere. Unless the row says
+otherwise, each figure is from the `.ci/run` of commit ad24ea4 on a clean clone (8 cores,
+2026-12-25; its `signoff run signoff/ridge.toml` ended SIGNOFF FAIL only because function_typical
+was not yet listed as open: the benches and rows are those of this tree, less the three guard rows
+since moved to `make guards`, whose figures below come from that same run). CI runs the whole
+sign-off again on every landing and prints its own figures.
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-@@ROWS@@
+| function_typical | bit_errors = 0 | no figure: both 40-clock runs stopped by signoff at the bench's 90 minutes | extracted | not measured (pending) |
+| function_corners | bit_errors = 0 | no figure: all six runs stopped at 90 minutes | extracted; tt, ss, ff × 2 samples | not measured (pending) |
+| tau | ≤ 150 ps | 101.6 ps at 85 C (small-signal slope over 1-10 ps, island 0.965 V at the test edge, after six clocks of all eight banks); no figure at -20 C (the run stalls at its start, stopped at the bench's limit) | extracted; ss, code 0 | not measured at -20 C (pending) |
+| psrr | ≥ 26 dB | 37.14 dB (tt 37.96, ss 37.31, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz | met |
+| phase_margin | ≥ 45 deg | 69.2 deg (tt 71.8, ss 69.2, ff 75.1) | extracted; codes 0/7, both load ends | met |
+| startup_peak | ≤ 1.32 V | 1.2546 V (tt 1.2546, ss 1.2491, ff 1.2518) | schematic; every start-up order and trim step | met |
+| startup_settle | ≤ 100 us | 78.4 us (tt 54.8, ss 78.4, ff 34.0) | schematic | met |
+| power | ≤ 200 uW | 113.6 uW (samples 113.4 and 113.6; island mean over the run 1.210 and 1.219 V at code 7) | extracted; tt, code 7, 2 samples | met |
+| entropy | ≥ 0.95 | not built | | pending |
+| entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
+| model_agreement | ≤ 15 % | not built | | pending |
+| counter_bench, counter_reset | 0 | not built | | pending |
+| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
+| island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA | met |
+| island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 5.08 mV at code 0, 6.56 mV at code 7 | schematic; tt, 30 samples | met |
+| parity_changes (project) | ≥ 1 | no figure (the macro runs above) | extracted | not measured (pending) |
+| observe_path (project) | obs_errors = 0 | no figure (the macro runs above) | extracted | not measured (pending) |
+| island_droop (project, F13) | ≤ 30 mV | no figure (the macro runs above) | extracted | not measured (pending) |
+| latch_tau_floor (project, F12) | ≤ 150 ps | 135.8 ps at -20 C, 80.2 ps at 85 C (one latch with its loads on a 0.92 V island) | schematic; ss | met |
+| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0021 (tt 0.0011, ss 0.0021, ff 0.0016) | extracted | met |
+| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0795 at ss (tt 0.0021, ff 0.0016) | extracted | met |
+| hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2301.3 ps | extracted; ff, 85 C, VDD 1.08 V | met |
+| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing | met |
+| noise_ktc (project, F11) | 0.667-1.5 | 0.971 at ss (tt 1.018, ff 1.044) | schematic | met |
+| ota_headroom (project, F10) | ≥ 150 mV | 186.0 mV at ff (tt 211.8, ss 224.6) | schematic; codes 0/7 at 40 uA | met |
+| ota_pole_ratio (project, F5, F14) | ≥ 5 | 6.20 at ss (tt 7.68, ff 10.27) | extracted | met |
+| loop_replica (project) | ≤ 1 mV | below 1.1e-9 mV at every corner | extracted | met |
+| array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.175 ps at ss (0.160-0.175 over tt, ss, ff) | extracted, the array alone | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
 PASS, until those rows are met and those parts are built.
 
-The drawn array (`signoff run signoff/array.toml`, kind analog): DRC clean in the kit's KLayout
-deck, LVS matched, extracted wiring about 2.8 fF a latch node; its own row array_skew (largest
-systematic balance skew of the 16 extracted units, no mismatch) is 0.160 / 0.175 / 0.162 ps at
-tt / ss / ff against at most 0.5 ps (0.0003 ps on the schematic); the planted layout fault (unit 7's
-Q route 2.5 um longer) gives 1.35-1.43 ps and fails it. The kit's two rules measured on the drawn
-array by `make rules` (`ridge/ihp_rules.py`): LU.b worst distance from N+ outside a well to a
-substrate tie 2.95 um (at most 20 um); no line on Metal1-5 or TopMetal2 is wide enough for the
-wide-line space rule to apply. Layout: `docs/ridge_array16.png`.
+The drawn array (`signoff run signoff/array.toml`, kind analog, in the `.ci/run` of commit
+ad24ea4, which ended SIGNOFF PASS): DRC clean in the kit's KLayout deck; LVS matched (288 devices,
+98 ports); 153.6 fF of extracted wiring in all (about 9.6 fF a unit); its own row array_skew
+(largest systematic balance skew of the 16 extracted units, no mismatch) is 0.160-0.175 ps over
+tt / ss / ff (0.175 at ss) against at most 0.5 ps; the planted layout fault (unit 7's Q route
+2.5 um longer) gives 1.348-1.426 ps and fails it. The kit's two rules measured on the drawn array by
+`make rules` (`ridge/ihp_rules.py`, run on this tree): LU.b, the worst distance from N+ outside a
+well to a substrate tie, is 2.95 um (at most 20 um); beside every line wider than a wide-line rule's
+width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe. Layout:
 
 ![ridge_array16](docs/ridge_array16.png)
 
 ## Run time and CPU plan
 
-@@CPU@@
+Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes; they are read from the
+time stamps of each run's folder in the `.ci/run` of commit ad24ea4 (8 cores, eight runs at once).
+
+| bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
+|---|---|---|---|
+| macro | 6 (tt, ss, ff × 2 samples) | over 90: all six stopped at the bench's limit | 540 |
+| tau | 2 (ss at -20 and 85 C) | 35.9 at 85 C; -20 C stalls until the limit (70 in that run, 50 now) | 86 now (106 in that run) |
+| power | 2 (tt × 2 samples) | 21.7-22.0 | 44 |
+| loop | 3 | 9.3-10.4 | 29 |
+| psrr | 3 | 5.0-7.0 | 18 |
+| startup | 3 | 4.6-5.7 | 16 |
+| latch_m | 2 (ss at -20 and 85 C) | 1.6-1.8 | 3.4 |
+| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.1 | 2 |
+| shift, noise, regload | 3 each | under 0.2 | 0.4 |
+| array (`signoff run signoff/array.toml`: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 (4 min wall) |
+| **whole `.ci/run` of ad24ea4** | | | **about 800 CPU-minutes; 113.6 min wall on 8 cores** |
+
+Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
+ff: 12.2-13.9 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1 — they ran in the CI of ad24ea4 and
+were moved out after it, which takes about 60 CPU-minutes off the tail of the run), `make parity`
+(the forced-pattern parity bench, over 60 minutes a run), `make mismatch`, `make crossings`.
+
+The wall time is over the plan's 90 minutes (the limit is 120), and three times the 30-minute aim:
+the six macro runs hold six of the 8 cores for their whole 90-minute limit and give no figure, and
+the tau run at -20 C holds a seventh until its limit. Without the two guard benches and with the
+tau limit at 50 minutes the same run is estimated at about 100 minutes wall (not yet run so). The
+macro's run time with the extracted arrays is the open item that sets the whole CI
+(`docs/design-notes.md`: a 40-clock run does not finish in 90 minutes).
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA image:
-ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
-    make          # the main job: the whole macro on transistors at typical, its figures printed
-    make check    # what CI runs: installs the Python packages (pytest), then the tests, the whole
-                  # sign-off `signoff run signoff/ridge.toml`, then the open items of signoff/pending
+    make          # the main job: draws the array, then the whole macro on transistors at typical
+    make check    # what CI runs: installs the Python packages (pytest, klayout), draws the array,
+                  # runs the tests, `signoff run signoff/array.toml` (the drawn array: DRC, LVS,
+                  # extraction, its row and planted fault), `signoff run signoff/ridge.toml` (the
+                  # whole sign-off), then prints the open items of signoff/pending
 
 The project needs the installed sign-off command `signoff` (`signoff help`). Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make check` prints.
 
+Other targets: `make layout` (the GDS of ridge_array16 into `build/layout/`, never committed),
+`make rules` (the kit's LU.b and wide-line space rules measured on it), `make benches` (the
+generated includes under `benches/inc/`), and the recorded runs outside CI: `make guards`,
+`make parity`, `make mismatch`, `make crossings` (configurations in `benches/recorded/`).
+
 ## Files
 
-`circuit/` one hand-written SPICE subcircuit a block · `benches/` ngspice decks, one a figure group ·
+`circuit/` one hand-written SPICE subcircuit a block · `layout/` the array's drawing script and its
+PNG writer · `benches/` ngspice decks, one a figure group; `benches/inc/` their generated includes,
+`benches/gen/` the generators; `benches/recorded/` the configurations of the recorded runs ·
 `benches/tables/` gm/ID and delay tables with their generator · `ridge/` Python product code (bench
-measurements) · `tests/` pytest · `signoff/` the configuration, the copy of the locked limits, the
-open items · `docs/` design notes, review table.
+measurements, the rules check, the mismatch statistics) · `tests/` pytest, `tests/cases/` its inputs,
+`tests/faults/` the planted faults · `signoff/` the configurations, the copy of the locked limits, the
+open items · `docs/` design notes, review table, the layout's PNG.

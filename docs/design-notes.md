@@ -1,8 +1,9 @@
 # Ridge — design notes
 
 Each design failure met on the way, with its cause and fix, and the budgets of the plan that the
-first measurements moved. Figures are schematic (no layout exists yet) and name the bench that
-printed them; "scratch" marks a run of a project deck by hand at one corner, outside `signoff`.
+first measurements moved. Figures name the bench and run that printed them, and say extracted
+where the drawn array was simulated (the sections before "Drawn array" are from the schematic
+first cut); "scratch" marks a run of a project deck by hand at one corner, outside `signoff`.
 
 ## Budgets measured first
 
@@ -122,7 +123,7 @@ is in the README.
   ss, -20 C).
 
 ### What the extraction adds
-- About 2.8 fF of wiring on each latch node (signoff's pex figure). The balance guards moved with it (`signoff sim balance`, extracted):
+- 153.6 fF of wiring over the array (signoff's pex figure), about 9.6 fF a unit. The balance guards moved with it (`signoff sim balance`, extracted):
   neighbour_shift_sigma at ss, -20 C fell from 0.122 (schematic) to 0.079, now within the 0.1 wanted;
   σn as skew at ss is 0.467 ps (0.527 on the schematic).
 
@@ -244,8 +245,11 @@ is in the README.
   where the residual is largest, not the cause.
 - Fix: the pacing source also places a breakpoint every 80 ps over the 3 ns after each falling edge.
   Not enough: in the next run ff sample 2 stopped at 2.40 us ("clk", 4 ns after a falling edge,
-  just past the paced window) and ss sample 2 at 9.60 us ("ibias"). Open: function_corners,
-  parity_changes and observe_path stand in signoff/pending.
+  just past the paced window) and ss sample 2 at 9.60 us ("ibias").
+- Second fix (review R4): the pacing is placed from the island clock's edges, which follow CLK by
+  1.1-1.8 ns: after each falling edge a breakpoint every 0.2 ns from 0.9 to 9.5 ns, over the
+  latches' reset, the trees, the shifters and the flip-flops' D pins. Not yet judged: the 40-clock
+  runs with the extracted arrays do not finish within 90 minutes (below).
 - Also seen: ff sample 1 ran all 40 clocks (0 bit errors, 21 parity changes, 0 observe errors in
   39 checked cycles) and then stopped at 16.20 us, at a 41st rising edge that the run did not need
   and the pacing did not cover; ngspice's error voided the run. The run now ends at 16.15 us, 150 ns
@@ -271,12 +275,43 @@ is in the README.
   slow nodes, `uic`) and clocks from 200 ns. A slip on the way: the bank clock edge's 10% crossing
   was then found in the first picoseconds, as the nodes leave 0 V, which made the bench's clock edge
   250 ns long and stopped the run at 431 ns; the edge measures now start at 150 ns.
+- Result: at ss, 85 C tau_ps = 101.6 ps on the extracted array (small-signal slope over 1-10 ps),
+  island 0.965 V at the test edge after six clocks (visl_rise 1.039, 1.017, 0.988, 0.971, 0.968,
+  0.965 V: still settling by 3 mV a clock at the end), droop 17.6 mV; the local slopes between
+  neighbouring skews are 146.7, 114.3, 103.6, 98.0, 93.6, 89.6 and 65.9 ps from 0.5-1 ps to
+  10-50 ps, so the delay is not linear in ln(skew) over 1-10 ps either (signoff sim tau; the same
+  figures in the `.ci/run` of commit ad24ea4).
+- Still open at ss, -20 C: from initial conditions the run makes no progress past its first time
+  point (scratch copies cut to 20 ps did not reach it in over a minute, and neither did copies with
+  trapezoidal integration, with reltol 1e-3, with no `.ic` at all, or with the island's `.ic`
+  alone; with VDDA and VDD also set by `.ic` the copy stopped with "timestep too small" at the
+  first time point, the solver naming the OTA load resistor's inner node as singular). At 85 C the
+  same deck starts at once. The row tau stands in
+  signoff/pending; the next attempt is to find the node that holds the first step (a run from
+  the schematic array's DC point, which converges, is one way round).
 
 ### Parity bench stopped at a reset edge
 - Seen: the forced-pattern parity bench (25 clocks, bench island) stopped at tt at 3.002 us,
   2.3 ns after a falling edge, with "timestep too small" at the clock node, with reltol = 1e-3.
-- Fix: the bench runs at the sign-off's reltol = 1e-4 (it has no pacing and a 50 ns longest step,
-  so it can afford it).
+- Fix tried: the bench runs at the sign-off's reltol = 1e-4. That run did not finish within 60
+  minutes at tt (signoff sim on a machine shared by eleven other runs), so the bench has no figure
+  yet; it is a recorded make target (`make parity`), not a CI row, and stands in signoff/pending.
+  Next: pace the reset edges as the macro bench does, at reltol = 1e-3.
+
+### A 40-clock run does not finish in 90 minutes with the extracted arrays
+- Seen: in the `.ci/run` of commit ad24ea4 (8 cores; six macro runs and two tau runs started
+  together) none of the six 40-clock macro runs (tt, ss, ff, two samples each) finished within the
+  bench's 90 minutes; signoff stopped them, so function_typical, function_corners, parity_changes,
+  observe_path and island_droop have no figure on this tree. In the first cut's CI, on the
+  schematic array, the same runs took 66-76 minutes. Earlier scratch attempts on a machine shared
+  by twelve runs also stopped at 90 minutes (ss and ff twice, tt once).
+- Cause: the extracted arrays add 153.6 fF of wiring an array as 693 capacitors, many of them
+  between nodes, to each of the eight banks; the matrix and the number of time points grow. Not yet
+  measured how much each adds (a single clock timed on the schematic and the extracted array is the
+  next step).
+- Fix: none yet. The rows stand in signoff/pending; whether the solver stops of R4 are mended by
+  the wider pacing (a breakpoint every 0.2 ns from 0.9 to 9.5 ns after each falling edge) is
+  therefore also open.
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
@@ -296,6 +331,8 @@ is in the README.
   (90.5 uW) either way.
 - Cause: not yet separated between the regulator's load regulation (1.0-1.5 mV/uA, `regload`) and
   the charge drawn on each edge; the loop's gain is held low for its margin (F14).
-- Fix: none yet. Open: the trim codes assume the island sits within a few mV of its code; the
-  transient cross-check of the loop and a load-regulation fix are listed in signoff/pending
-  (cross_checks).
+- Fix: the regulator's rework for the island's accuracy (above: the island did not hold its code).
+  In the `power` runs of the `.ci/run` of commit ad24ea4 (tt, code 7, extracted arrays, two
+  samples) the island's mean is 1.210 and 1.219 V against 1.200 V nominal; power 113.4 and
+  113.6 uW (was 85.7 and 90.5; the rise is not yet split between the OTA's larger currents and
+  the higher island).
