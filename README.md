@@ -50,7 +50,7 @@ sign-off again on every landing and prints its own figures.
 |---|---|---|---|---|
 | function_typical | bit_errors = 0 | no figure: both 40-clock runs stopped by signoff at the bench's 90 minutes | extracted | not measured (pending) |
 | function_corners | bit_errors = 0 | no figure: all six runs stopped at 90 minutes | extracted; tt, ss, ff × 2 samples | not measured (pending) |
-| tau | ≤ 150 ps | 101.6 ps at 85 C (small-signal slope over 1-10 ps, island 0.965 V at the test edge, after six clocks of all eight banks); no figure at -20 C (the run stalls at its start, stopped at the bench's limit) | extracted; ss, code 0 | not measured at -20 C (pending) |
+| tau | ≤ 150 ps | 101.6 ps at 85 C (small-signal slope over 1-10 ps, island 0.965 V at the test edge, after six clocks of all eight banks); no figure at -20 C (the run crawls from its start and is stopped at the bench's limit) | extracted; ss, code 0 | not measured at -20 C (pending) |
 | psrr | ≥ 26 dB | 37.14 dB (tt 37.96, ss 37.31, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz | met |
 | phase_margin | ≥ 45 deg | 69.2 deg (tt 71.8, ss 69.2, ff 75.1) | extracted; codes 0/7, both load ends | met |
 | startup_peak | ≤ 1.32 V | 1.2546 V (tt 1.2546, ss 1.2491, ff 1.2518) | schematic; every start-up order and trim step | met |
@@ -100,7 +100,7 @@ time stamps of each run's folder in the `.ci/run` of commit ad24ea4 (8 cores, ei
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
 | macro | 6 (tt, ss, ff × 2 samples) | over 90: all six stopped at the bench's limit | 540 |
-| tau | 2 (ss at -20 and 85 C) | 35.9 at 85 C; -20 C stalls until the limit (70 in that run, 50 now) | 86 now (106 in that run) |
+| tau | 2 (ss at -20 and 85 C) | 35.9 at 85 C; -20 C crawls until the limit (70 in that run, 50 now) | 86 now (106 in that run) |
 | power | 2 (tt × 2 samples) | 21.7-22.0 | 44 |
 | loop | 3 | 9.3-10.4 | 29 |
 | psrr | 3 | 5.0-7.0 | 18 |

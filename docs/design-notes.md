@@ -281,14 +281,18 @@ is in the README.
   neighbouring skews are 146.7, 114.3, 103.6, 98.0, 93.6, 89.6 and 65.9 ps from 0.5-1 ps to
   10-50 ps, so the delay is not linear in ln(skew) over 1-10 ps either (signoff sim tau; the same
   figures in the `.ci/run` of commit ad24ea4).
-- Still open at ss, -20 C: from initial conditions the run makes no progress past its first time
-  point (scratch copies cut to 20 ps did not reach it in over a minute, and neither did copies with
-  trapezoidal integration, with reltol 1e-3, with no `.ic` at all, or with the island's `.ic`
-  alone; with VDDA and VDD also set by `.ic` the copy stopped with "timestep too small" at the
-  first time point, the solver naming the OTA load resistor's inner node as singular). At 85 C the
-  same deck starts at once. The row tau stands in
-  signoff/pending; the next attempt is to find the node that holds the first step (a run from
-  the schematic array's DC point, which converges, is one way round).
+- Still open at ss, -20 C: from initial conditions the run crawls from its start. A scratch copy
+  cut short, alone on a core, reached 20 ps in 43 s (52 time points) and 200 ps in 83 s (63 time
+  points; the island falls from 0.9485 to 0.886 V in the first 20 ps as the banks' nodes charge from
+  it), against 201.5 ns before the first clock edge; in the CI run signoff stopped it at the bench's
+  70 minutes without a figure. Copies with trapezoidal integration, reltol 1e-3, no `.ic` or the
+  island's `.ic` alone were no faster in their first minute; with VDDA and VDD also set by `.ic`
+  the copy stopped with "timestep too small" at the first time point, the solver naming the OTA
+  load resistor's inner node as singular, and replacing that resistor and its replica's by ideal
+  ones did not change the pace. At 85 C the first 201.5 ns take about 3 minutes. The row tau stands
+  in signoff/pending; next: start the banks' nodes at their reset levels (Q and QB high, trees at
+  their idle states) rather than at 0 V, or start from the schematic array's DC point, which
+  converges.
 
 ### Parity bench stopped at a reset edge
 - Seen: the forced-pattern parity bench (25 clocks, bench island) stopped at tt at 3.002 us,

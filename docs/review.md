@@ -49,7 +49,7 @@ capacitance-only extraction (every deck that instantiates the array), "schematic
 |---|---|---|---|
 | R1 | The island sits far under its code while clocked | ridge_regulator reworked (K = 40, Rs 33 kOhm, OTA tail 8 uA with cascodes, explicit load to a Gm replica); `island` bench (regulator alone, codes 0 and 7, loads 0 and 40 uA), project row island_error (≤ 18 mV, tt, ss, ff); `macro` prints the clocked island's mean (visl_mean_mv) | island_error 12.7 / 10.2 / 15.6 mV at tt / ss / ff (schematic regulator): met. Load regulation 0.36-0.77 mV/uA (`regload`, was 1.0-1.5). Clocked island: in the `power` runs (10 clocks, tt, code 7, extracted, the `.ci/run` of commit ad24ea4) the island's mean is 1.210 and 1.219 V against 1.200 V nominal (the first cut: 1.157 and 1.101 V); the macro's own visl_mean_mv has no figure yet, as its runs do not finish (R4) |
 | R2 | The OTA's offset moves the island by 30-40 mV (1σ) | input pair 28/0.7 um (19.6 um²) and mirror 5/4 um (20 um²); project rows island_sigma_code0 and island_sigma_code7 (σ of VISL over 30 fixed-seed samples at tt, ≤ 10 mV) | σ = 5.08 mV at code 0 and 6.56 mV at code 7 (30 samples, tt): met. Single samples lie up to 30 mV from their code; the trim picks its code by the latches' ones-fractions, not by voltage |
-| R3 | τ is measured on an idle island by a fit that leans on large skews | `tau`: the small-signal slope over 1-10 ps on the extracted array, after 6 clocks of all eight banks on the regulator at code 0; prints the island at the test edge and the local slopes from 0.5 to 50 ps | ss, 85 C, extracted: tau_ps 101.6 ps, island 0.965 V at the test edge, droop 17.6 mV; local slopes 146.7 ps (0.5-1 ps) falling to 89.6 ps (7-10 ps) and 65.9 ps (10-50 ps), so no skew range is strictly linear (design notes). ss, -20 C: no figure, the run stalls at its start from initial conditions (the DC point fails with the extracted banks); the row stands in signoff/pending. The latch levers of the architecture's amendment (m = 8, the PMOS's reverse short-channel length, a well bias) are not yet tried on the extracted array |
+| R3 | τ is measured on an idle island by a fit that leans on large skews | `tau`: the small-signal slope over 1-10 ps on the extracted array, after 6 clocks of all eight banks on the regulator at code 0; prints the island at the test edge and the local slopes from 0.5 to 50 ps | ss, 85 C, extracted: tau_ps 101.6 ps, island 0.965 V at the test edge, droop 17.6 mV; local slopes 146.7 ps (0.5-1 ps) falling to 89.6 ps (7-10 ps) and 65.9 ps (10-50 ps), so no skew range is strictly linear (design notes). ss, -20 C: no figure, the run crawls from its start from initial conditions and is stopped at the bench's limit (the DC point fails with the extracted banks); the row stands in signoff/pending. The latch levers of the architecture's amendment (m = 8, the PMOS's reverse short-channel length, a well bias) are not yet tried on the extracted array |
 | R4 | Two of six macro runs stop in the solver at the latches' reset | pacing placed from the island clock's edges: after each falling edge a breakpoint every 0.2 ns from 0.9 to 9.5 ns (covers the reset behind the delay cells and the trees behind it); `.ic` of the reworked regulator limited to its slow nodes | not judged: with the extracted arrays none of the six 40-clock runs finished within the bench's 90 minutes in the `.ci/run` of commit ad24ea4 (none stopped in the solver before that); function_typical, function_corners, parity_changes, observe_path and island_droop stand in signoff/pending |
 | R5 | The review's guards do not run in CI | project rows select_balance, neighbour_balance (F1, F4), hold_margin (F7), shifter_flips (F8), noise_ktc (F11), ota_headroom (F10), ota_pole_ratio (F5, F14), loop_replica, island_droop (F13), latch_tau_floor (F12): every one in `signoff/ridge.toml`, so CI runs each | extracted where the bench holds the array: neighbour_shift_sigma 0.0021 / 0.079 / 0.0016 and sel_shift_sigma 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (met; the schematic's 0.122 at ss is gone); ota_pole_ratio 7.67 / 6.19 / 10.24 (met); ota_headroom 212 / 225 / 186 mV (met); loop_replica below 5e-10 mV; in the `.ci/run` of commit ad24ea4 every one of these rows was run: shifter_flips 24 of 24, noise_ktc 0.971-1.044, latch_tau_floor 135.8 ps, hold_margin 2301.3 ps; island_droop has no figure (the macro runs). Since that run, select_balance, neighbour_balance and hold_margin are a recorded make target (`make guards`, benches/recorded/guards.toml), as the CPU table does not hold them (README) |
 | R6 | The function rows pass with a parity-tree input missing | `parity` bench: the 128-latch core on a bench island, latch states forced by bench currents (two all-zero cycles, a walking thermometer through the 16 inputs of bank 0, then one latch in each of banks 1-7); PAR and RND checked each cycle; project rows parity_errors (= 0) and parity_inputs (24 of 24 inputs seen to flip both) | built, not yet run to its end: at tt it stopped at 3.0 us with "timestep too small" (reltol 1e-3) and did not finish in 60 minutes at reltol 1e-4 on a shared machine; a recorded make target (`make parity`), listed in signoff/pending (parity_bench) |
