@@ -1,6 +1,7 @@
 # Ridge: true random number source on IHP SG13G2.
 #   make          the main job: the whole macro at typical, its figures printed
-#   make check    what CI runs: tests, then the whole sign-off, then the open items
+#   make check    what CI runs: draws the array, tests, the array's sign-off, the whole sign-off,
+#                 then the open items
 #   make tables   regenerate the gm/ID and delay tables under benches/tables/
 #   make benches  regenerate the typed parts of the whole-macro decks under benches/inc/
 # Sign-off is the installed command `signoff`; only its last line SIGNOFF PASS is signed off.
