@@ -55,11 +55,13 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 
 .save v(par) v(rnd) v(visl) v(vdd)
 .options klu
-* --- run length (.tran)
+* --- integration pacing after each rising edge, and the run length (.tran)
 .include benches/inc/parity_tran.inc
 .control
-* the sign-off's relative tolerance (1e-4): with 1e-3 the run stopped with "timestep too small"
-* 2.3 ns after the falling edge at 3.0 us (design notes); this bench is short enough to afford it
+* looser relative tolerance than the sign-off's 1e-4, as the whole macro: the figures are logic
+* levels. Unpaced, 1e-3 stopped 2.3 ns after the rising edge at 3.0 us ("timestep too small"), and
+* 1e-4 did not finish in 60 minutes (design notes); the pacing in parity_tran.inc mends the stop.
+option reltol=1e-3
 run
 * expected parity of each cycle, PAR and RND against it, and the inputs seen to flip the output
 .include benches/inc/parity_meas.inc

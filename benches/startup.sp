@@ -47,9 +47,13 @@ rrf  vref_s vref 1k
 * --- bias: 2 uA drawn out of IBIAS from tb on (0 before), 1 us edge ---
 ibs  ibias 0 pwl(0 0 {tb} 0 {tb+1u} 2u)
 * --- trim bits: made by core logic on VDD; code k0 before ttrim, k1 after; 100 ps edges, 1 kOhm ---
-btr0 tr0_s 0 v = v(vdd) * (time < ttrim ? floor(k0 - 2*floor(k0/2)) : floor(k1 - 2*floor(k1/2)))
-btr1 tr1_s 0 v = v(vdd) * (time < ttrim ? floor(k0/2) - 2*floor(k0/4) : floor(k1/2) - 2*floor(k1/4))
-btr2 tr2_s 0 v = v(vdd) * (time < ttrim ? floor(k0/4) : floor(k1/4))
+* The edge comes from a PWL selector (0 before ttrim, 1 after 100 ps), which gives the solver its
+* breakpoints; a step inside the B-source (time < ttrim) had none and stopped case 6 at fs, -20 C
+* with "timestep too small" 1 ns before the step.
+vsel tsel 0 pwl(0 0 {ttrim} 0 {ttrim+100p} 1)
+btr0 tr0_s 0 v = v(vdd) * ((1 - v(tsel)) * floor(k0 - 2*floor(k0/2)) + v(tsel) * floor(k1 - 2*floor(k1/2)))
+btr1 tr1_s 0 v = v(vdd) * ((1 - v(tsel)) * (floor(k0/2) - 2*floor(k0/4)) + v(tsel) * (floor(k1/2) - 2*floor(k1/4)))
+btr2 tr2_s 0 v = v(vdd) * ((1 - v(tsel)) * floor(k0/4) + v(tsel) * floor(k1/4))
 rtr0 tr0_s tr0 1k
 rtr1 tr1_s tr1 1k
 rtr2 tr2_s tr2 1k

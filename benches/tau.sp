@@ -15,11 +15,12 @@ Ridge tau: small-signal regeneration time constant of a latch in its array, all 
 * visl_edge_v (the island before the test edge) and droop_mv (its fall there).
 * The bench drives the top clock tree net through 100 ohm with the bank net's edge, at the idle
 * island level (visl_v), as the core's island clock buffer would.
-* Start: from initial conditions (uic), as the whole macro's decks: the DC point of eight extracted
-* banks with the regulator did not converge at ss (design notes: tau bench's operating point). The
-* island and the regulator's slow nodes start at the regulator's own operating point, every other
-* node at 0 V; the first rising edge comes at 200 ns, after the banks have charged from the island
-* and the island has recovered.
+* Start: from the DC operating point (all clocks low: every latch in reset, the island at the
+* regulator's own level at the corner), computed with the Sparse 1.3 matrix solver. With KLU, the
+* solver ngspice uses unless told, the extracted array's coupling capacitors held Newton to ~35
+* iterations a time point (Sparse: 3.5, the schematic array with KLU: 5; one bank, ss, -20 C) and
+* the DC point failed; from initial conditions (uic) the run then crawled at ss, -20 C (design
+* notes: tau bench's operating point). The first rising edge stays at 200 ns.
 .include circuit/ridge_hvshift.spice
 .include circuit/ridge_divider.spice
 .include circuit/ridge_ota.spice
@@ -50,26 +51,20 @@ Cwckt ckt 0 40f   ; estimated wire load of the top tree, as in ridge_core
 Vsn sn_s 0 pulse(0 {visl} {t0} {tedge} {tedge} {200n-tedge} 400n)
 * --- eight test banks, their neighbours' noise, the integration pacing (generated)
 .include benches/inc/tau_banks.inc
-.options klu
-* --- initial conditions: the regulator's operating point at code 0 (tt, 20 uA of island load, a
-* regulator-only op; as benches/inc/reg_ic.inc for the whole macro), VDDA-related nodes on {vdda}
-.ic v(isl)=0.9485 v(xreg.xcl.1)=0.9485 v(xreg.xdiv.xcff.1)=0.9485
-+ v(xreg.fb)=0.599 v(xreg.gmg)=0.589 v(xreg.gs)=0.0154 v(xreg.pg)={vdda-0.654}
-+ v(xreg.vrf)=0.6 v(xreg.xcf.1)=0.6 v(vref)=0.6 v(xreg.xota.d1)=0.840
-+ v(xreg.xota.en)={vdda} v(xreg.xota.dis)=0 v(xreg.xota.xcen.1)={vdda}
-+ v(xreg.xota.xcpo.1)={vdda} v(ibias)={vdda-1.188}
+* Sparse 1.3, not KLU: see Start above
+.options sparse
 
 .control
 set num_threads=1
 let keep = vector(3)
 * 1) the idle island and the bank clock net's edge, from a run past the first rise
 save v(isl) v(ckl0)
-tran 0.1n 201.5n 0 1n uic
+tran 0.1n 201.5n 0 1n
 meas tran visl_v find v(isl) at=199.9n
 let vh = visl_v/2
 let v1 = visl_v/10
 let v9 = visl_v*0.9
-* (from 150 ns: the bank clock net moves at the start from initial conditions)
+* (from 150 ns, well before the first edge)
 meas tran tck when v(ckl0)=$&vh td=150n rise=1
 meas tran tck1 when v(ckl0)=$&v1 td=150n rise=1
 meas tran tck9 when v(ckl0)=$&v9 td=150n rise=1
@@ -88,7 +83,7 @@ let tlast = 200n + (nclk - 1)*400n
 let tstopv = tlast + 3.6n
 save v(isl) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7)
 save v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) v(tq7)
-tran 1n $&tstopv 0 5n uic
+tran 1n $&tstopv 0 5n
 let k = 0
 while k < nclk
   let tk = 199.9n + k*400n

@@ -50,3 +50,15 @@ def test_pacing_is_ordered_and_inside_the_run():
     assert all(b > a for a, b in zip(ts, ts[1:]))
     stop = gen.FIRST_RISE + 39 * gen.PERIOD + gen.HALF + 150
     assert ts[-1] < stop
+
+
+def test_parity_pacing_covers_each_edge_inside_the_run():
+    n = len(gen.parity_steps())
+    ts = gen.parity_pace_times(n)
+    assert all(b > a for a, b in zip(ts, ts[1:]))
+    assert ts[-1] < gen.FIRST_RISE + (n - 1) * gen.PERIOD + gen.HALF + 60
+    rises = [gen.FIRST_RISE + k * gen.PERIOD for k in range(n)]
+    edges = rises + [e + gen.HALF for e in rises]
+    # every breakpoint lies in the 10 ns after a CLK edge, and every edge of the run has them
+    assert all(any(e < t < e + 10 for e in edges) for t in ts)
+    assert all(any(e < t < e + 10 for t in ts) for e in edges)

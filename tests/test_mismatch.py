@@ -101,3 +101,10 @@ def test_command_exits_nonzero_on_empty_folder(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert r.stdout == ""
+
+
+def test_folder_names_as_signoff_writes_them():
+    # the sweep's own folder names: visl as given on the command line, temp with one decimal
+    assert mm.parse_folder("tt_brk_6e-11_temp_-20.0_visl_0.95_sample_1") == ("tt", 1, -20.0, 0)
+    assert mm.parse_folder("tt_brk_6e-11_temp_85.0_visl_1.1999_sample_2") == ("tt", 2, 85.0, 7)
+    assert mm.parse_folder("tt_brk_6e-11_temp_25.0_visl_1.0928_sample_1") == ("tt", 1, 25.0, 4)

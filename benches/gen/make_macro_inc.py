@@ -48,10 +48,21 @@ NOISE_SIGMA = "200n"    # A, see the comment written into macro_noise.inc
 # edge: the reset of all 128 latches, then the parity and observe trees (the observe tree's TGs
 # pass the mid-rail slowly on an island of 0.87-0.93 V: OBS reached its shifter's threshold 4 ns
 # after CLK at ff), the two shifters and the flip-flops' D pins, at every corner.
-PACE_STEP = 0.08        # ns: regeneration (tau ~50-140 ps over the corners)
-TAIL_STEP = 0.2         # ns: logic that follows; no implicit step longer than ~0.1 ns across a flip
-RISE_WINDOWS = ((0.9, 3.7, PACE_STEP), (3.7, 7.5, TAIL_STEP))
-FALL_WINDOWS = ((0.9, 9.5, TAIL_STEP),)
+# How ngspice treats a breakpoint sets the spacing: at each one it cuts the step to a tenth of the
+# interval and drops to first order, and the step then at most doubles, so a window spaced s apart
+# takes about 4-5 time points an interval and no step in it is longer than about 0.4 s. The spacing
+# is therefore chosen from the longest step each phase allows, not the step itself (the first
+# spacings, 80 and 200 ps, gave 17-42 ps steps and 77% of the run's time points; design notes: run
+# time of the whole macro).
+PACE_STEP = 0.16        # ns: regeneration; steps <= ~65 ps against tau ~50-140 ps over the corners
+TAIL_STEP = 0.34        # ns: the logic that follows the regeneration; steps <= ~0.14 ns
+RESET_STEP = 0.43       # ns: the reset and what follows it; steps <= ~0.17 ns (a 0.4 ns step across
+                        # the observe shifter's flip stopped Newton once)
+RISE_WINDOWS = ((0.9, 3.78, PACE_STEP), (4.1, 7.5, TAIL_STEP))
+FALL_WINDOWS = ((0.9, 9.5, RESET_STEP),)
+# Longest step outside the windows: the island's recovery between edges and the select changes
+# (both followed by the truncation error) need no cap below this.
+TMAX = 20               # ns
 
 
 def header(what):
@@ -109,13 +120,15 @@ def pace_lines(clocks, stop):
         "* and after the falling edge the reset of all 128 latches with the parity and observe trees, the",
         "* shifters and the D pins that follow it, at every corner. An implicit step much longer than the",
         "* latch time constant holds a latch near its metastable point; a 0.4 ns step across the observe",
-        "* shifter's flip, 4 ns after a falling edge, left Newton without convergence (design notes).",
+        "* shifter's flip, 4 ns after a falling edge, left Newton without convergence (design notes). At each",
+        "* breakpoint ngspice cuts the step to a tenth of the interval, so no step in a window is longer than",
+        f"* about 0.4 of its spacing; outside the windows the longest step is {TMAX} ns.",
     ]
     lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
     lines.append("rpace pace 0 1meg")
     lines.append(f"* the run ends {stop - (FIRST_RISE + (clocks - 1) * PERIOD + HALF):.0f} ns after the last falling edge, "
                  "before the next rising edge, which is not paced")
-    lines.append(f".tran 1n {stop:.0f}n 0 5n uic")
+    lines.append(f".tran 1n {stop:.0f}n 0 {TMAX}n uic")
     return lines
 
 
@@ -256,6 +269,20 @@ def power_files(clocks=10):
 
 # --- forced-pattern parity bench (benches/parity.sp) -------------------------------------------
 FORCE = "2u"            # A, differential current from the node that must fall into its partner
+# Pacing: (start, stop, spacing) in ns after each rising and each falling CLK edge. Unpaced, at
+# reltol 1e-3, the run stopped 2.34 ns after the rising edge at 3.0 us (tt) and 2.5 ns after the
+# falling edge at 1.2 us (ss): each time the step had grown to about 0.3 ns while the parity and
+# observe trees still switched, the next, longer step left Newton without convergence, and every
+# shorter retry, down to 6e-20 s, failed as well ("timestep too small"; design notes). The windows
+# span the island clock at the latches (1.1-1.8 ns after CLK), then after a rising edge the trees,
+# the RND shifter and the flip-flop's D pin (switching ends 4 ns after CLK at tt, 5.5 ns at ss),
+# after a falling edge the slow reset of the 128 latches (clock PMOS minimum), the trees and both
+# shifters (the observe shifter flips 8 ns after CLK at ss). ngspice cuts the step to a tenth of
+# the interval at each breakpoint and at most doubles it after, so a spacing of 0.5 ns keeps every
+# step in a window under about 0.2 ns, the steps ngspice chose itself through the same logic in
+# the cycles that passed.
+PARITY_RISE = (0.9, 7.4, 0.5)
+PARITY_FALL = (0.9, 9.9, 0.5)
 
 
 def parity_steps():
@@ -360,14 +387,40 @@ def parity_meas_lines():
     return lines, n
 
 
+def parity_pace_times(clocks):
+    """Breakpoint times (ns): PARITY_RISE after each of `clocks` rising CLK edges, PARITY_FALL
+    after each falling one."""
+    ts = []
+    for k in range(clocks):
+        for edge, (a, b, step) in ((FIRST_RISE + k * PERIOD, PARITY_RISE),
+                                   (FIRST_RISE + k * PERIOD + HALF, PARITY_FALL)):
+            n = int(round((b - a) / step))
+            ts += [round(edge + a + i * step, 6) for i in range(n + 1)]
+    return ts
+
+
 def parity_files():
     meas, n = parity_meas_lines()
     stop = FIRST_RISE + (n - 1) * PERIOD + HALF + 60     # 60 ns after the last falling edge
-    lines = header("run length of the parity bench")
+    items = ["0 0"] + [f"{fmt_ns(t)} 0" for t in parity_pace_times(n)]
+    lines = header("integration pacing and run length of the parity bench")
+    says = [f"every {st * 1000:.0f} ps from {a} to {b} ns" for a, b, st in (PARITY_RISE, PARITY_FALL)]
+    lines += [f"* Breakpoints after each of the {n} rising CLK edges {says[0]} (the island clock at",
+              "* the latches, the parity and observe trees, the RND shifter and the flip-flop's D pin), after",
+              f"* each falling edge {says[1]} (the reset of the 128 latches, the trees and both",
+              "* shifters). Unpaced, a step grown to 0.3 ns across the trees left Newton without convergence",
+              "* 2.3-2.5 ns after an edge (design notes). ngspice cuts the step to a tenth of the interval at",
+              f"* each breakpoint, so no step in a window is longer than about {0.4 * PARITY_RISE[2]:.1f} ns."]
+    lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
+    lines.append("rpace pace 0 1meg")
     lines += [f"* {n} clocks; the run ends 60 ns after the last falling edge (RND is read 50 ns after it).",
-              "* Longest step 50 ns: every source here has its corners as breakpoints, the island is a",
-              "* bench supply, and nothing moves between the edges (a 5 ns cap cost 80 steps a clock).",
-              f".tran 1n {stop:.0f}n 0 50n"]
+              "* Longest step 50 ns outside the windows: every source here has its corners as breakpoints,",
+              "* the island is a bench supply, and nothing moves between the edges (a 5 ns cap cost 80",
+              "* steps a clock).",
+              "* From initial conditions (uic), every node at 0 V: at ss the DC point of the core with its",
+              "* extracted arrays does not converge (gmin and source stepping fail). The core charges from",
+              "* the bench island and the flip-flops settle long before the first rising edge at 200 ns.",
+              f".tran 1n {stop:.0f}n 0 50n uic"]
     return {"parity_force.inc": parity_force_lines(), "parity_meas.inc": meas, "parity_tran.inc": lines}
 
 

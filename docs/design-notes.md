@@ -306,16 +306,33 @@ is in the README.
 - Seen: in the `.ci/run` of commit ad24ea4 (8 cores; six macro runs and two tau runs started
   together) none of the six 40-clock macro runs (tt, ss, ff, two samples each) finished within the
   bench's 90 minutes; signoff stopped them, so function_typical, function_corners, parity_changes,
-  observe_path and island_droop have no figure on this tree. In the first cut's CI, on the
-  schematic array, the same runs took 66-76 minutes. Earlier scratch attempts on a machine shared
-  by twelve runs also stopped at 90 minutes (ss and ff twice, tt once).
-- Cause: the extracted arrays add 153.6 fF of wiring an array as 693 capacitors, many of them
-  between nodes, to each of the eight banks; the matrix and the number of time points grow. Not yet
-  measured how much each adds (a single clock timed on the schematic and the extracted array is the
-  next step).
-- Fix: none yet. The rows stand in signoff/pending; whether the solver stops of R4 are mended by
-  the wider pacing (a breakpoint every 0.2 ns from 0.9 to 9.5 ns after each falling edge) is
-  therefore also open.
+  observe_path and island_droop had no figure on that tree. In the first cut's CI, on the
+  schematic array, the same runs took 66-76 minutes.
+- Measured (scratch copies of the signoff deck, ngspice `rusage`, one thread each, 1000 ns = the
+  start and two clocks, tt, sample 1, on a machine running 3-8 other runs): schematic array 246 s,
+  extracted array 262 s (+6%), ss extracted 255 s. So the extraction is not the cause. The time is
+  device evaluation: 5,995 MOSFETs (PSP), 21,386 equations, 44 ms of matrix load an iteration
+  (213 of 236 s; factor and solve 12 s), about 2,150 Newton iterations a clock. 77% of the 620
+  time points a clock lay in the paced windows: a breakpoint cuts the step to a tenth of the
+  interval and restarts at first order, so each of the 97 breakpoints a clock cost 4-5 points
+  (17-42 ps steps where 80 and 200 ps were meant). Iterations by phase: start to the first edge
+  861, a rising window 1,030, a falling window 890, the two flat halves about 170.
+- Tried: no pacing at all stopped at 201.35 ns, in the first regeneration ("timestep too small",
+  node vref), so the windows are needed; looser vntol and abstol (1e-5 V, 1e-10 A) saved 3%;
+  trapezoidal integration 6%; a step cap set by the truncation error of a sine burst on a 1 pF
+  capacitor in each window (instead of breakpoints) took 35% fewer points but 4-5 times the
+  rejected steps, 10% fewer iterations in all.
+- Fix: the same windows with the spacing chosen from the longest step each phase allows (about
+  0.4 of the spacing): 160 ps over regeneration (steps up to ~65 ps, against tau of 50-140 ps),
+  340 ps over the logic after it and 430 ps over the reset (steps up to ~0.17 ns, under the
+  0.4 ns that once stopped Newton there), 48 breakpoints a clock instead of 97, and the longest
+  step between the windows raised from 5 to 20 ns. Over 2,600 ns (start and six clocks, tt,
+  sample 1, extracted) the iterations fell from 13,853 to 10,229 (-26%), the time points from
+  3,914 to 2,370; the island differed by under 1 mV after the first clock; 1-5 of the 128 latches
+  a cycle fell the other way (those nearest their balance point, where the step sets the
+  outcome), and RND and OBS stayed valid levels. Copies at ss and ff, sample 2 (the two runs that
+  stopped in the first cut) ran the same 2,600 ns without a stop. The whole 40-clock runs are in
+  the README's results with the run that made them.
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
