@@ -79,14 +79,21 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 * run time (design notes: run time of the whole macro)
 option reltol=1e-3
 run
-meas tran idda avg i(vvdda) from=8e-07 to=4e-06
-meas tran iddc avg i(vvdd) from=8e-07 to=4e-06
-meas tran vda avg v(vdda) from=8e-07 to=4e-06
-meas tran vdc avg v(vdd) from=8e-07 to=4e-06
-meas tran visl_avg avg v(xdut.visl) from=8e-07 to=4e-06
-let vdda_ua = -idda*1e6
-let vdd_ua = -iddc*1e6
-let power_uw = (-idda*vda - iddc*vdc)*1e6
-print power_uw vdda_ua vdd_ua visl_avg
+* a run that the solver stopped early prints no figure, so the row cannot be met by averages over
+* a stub (a stopped run once printed power_uw = -0: design notes, run time of the whole macro)
+let tend = time[length(time)-1]
+if tend < 4e-06
+  echo "power: the run ended at $&tend s, before the end of its measured window; no figure"
+else
+  meas tran idda avg i(vvdda) from=8e-07 to=4e-06
+  meas tran iddc avg i(vvdd) from=8e-07 to=4e-06
+  meas tran vda avg v(vdda) from=8e-07 to=4e-06
+  meas tran vdc avg v(vdd) from=8e-07 to=4e-06
+  meas tran visl_avg avg v(xdut.visl) from=8e-07 to=4e-06
+  let vdda_ua = -idda*1e6
+  let vdd_ua = -iddc*1e6
+  let power_uw = (-idda*vda - iddc*vdc)*1e6
+  print power_uw vdda_ua vdd_ua visl_avg
+end
 .endc
 .end

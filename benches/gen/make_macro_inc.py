@@ -97,24 +97,24 @@ def window_times(edge, windows):
     return sorted(set(ts))
 
 
-def pace_times(clocks):
+def pace_times(clocks, rise=RISE_WINDOWS, fall=FALL_WINDOWS):
     """Breakpoint times (ns) over the windows of each of `clocks` clocks."""
     ts = []
     for k in range(clocks):
-        ts += window_times(FIRST_RISE + k * PERIOD, RISE_WINDOWS)
-        ts += window_times(FIRST_RISE + k * PERIOD + HALF, FALL_WINDOWS)
+        ts += window_times(FIRST_RISE + k * PERIOD, rise)
+        ts += window_times(FIRST_RISE + k * PERIOD + HALF, fall)
     return ts
 
 
-def pace_lines(clocks, stop):
-    ts = pace_times(clocks)
+def pace_lines(clocks, stop, rise=RISE_WINDOWS, fall=FALL_WINDOWS, tmax=TMAX):
+    ts = pace_times(clocks, rise, fall)
     items = ["0 0"] + [f"{fmt_ns(t)} 0" for t in ts]
     lines = header("integration pacing and run length")
     def says(windows):
         return ", ".join(f"every {st * 1000:.0f} ps from {a} to {b} ns" for a, b, st in windows)
     lines += [
-        f"* Breakpoints after each rising CLK edge {says(RISE_WINDOWS)};",
-        f"* after each falling edge {says(FALL_WINDOWS)} ({clocks} clocks). The island clock reaches the latches",
+        f"* Breakpoints after each rising CLK edge {says(rise)};",
+        f"* after each falling edge {says(fall)} ({clocks} clocks). The island clock reaches the latches",
         "* 1.1-1.2 ns (tt, ff) to 1.5-1.8 ns (ss, -20 C) after CLK. The windows cover regeneration (about",
         "* 20 time constants at ss, -20 C), then the parity tree, the shifters and the flip-flops' D pins,",
         "* and after the falling edge the reset of all 128 latches with the parity and observe trees, the",
@@ -122,13 +122,13 @@ def pace_lines(clocks, stop):
         "* latch time constant holds a latch near its metastable point; a 0.4 ns step across the observe",
         "* shifter's flip, 4 ns after a falling edge, left Newton without convergence (design notes). At each",
         "* breakpoint ngspice cuts the step to a tenth of the interval, so no step in a window is longer than",
-        f"* about 0.4 of its spacing; outside the windows the longest step is {TMAX} ns.",
+        f"* about 0.4 of its spacing; outside the windows the longest step is {tmax} ns.",
     ]
     lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
     lines.append("rpace pace 0 1meg")
     lines.append(f"* the run ends {stop - (FIRST_RISE + (clocks - 1) * PERIOD + HALF):.0f} ns after the last falling edge, "
                  "before the next rising edge, which is not paced")
-    lines.append(f".tran 1n {stop:.0f}n 0 {TMAX}n uic")
+    lines.append(f".tran 1n {stop:.0f}n 0 {tmax}n uic")
     return lines
 
 
@@ -261,10 +261,19 @@ def macro_files(clocks):
     }
 
 
+# The power bench runs at code 7 (island 1.2 V, the fastest latches): with the macro's spacing its
+# sample 2 stopped in the first regeneration (201.16 ns, "timestep too small", the CI run of
+# commit 1ad5780), so it keeps the first, denser spacing and 5 ns between the windows, with which
+# both samples ran in the CI of commit ad24ea4 (design notes: run time of the whole macro).
+POWER_RISE = ((0.9, 3.7, 0.08), (3.7, 7.5, 0.2))
+POWER_FALL = ((0.9, 9.5, 0.2),)
+POWER_TMAX = 5
+
+
 def power_files(clocks=10):
     # 2 clocks settling + 8 measured
     stop = FIRST_RISE + (clocks - 1) * PERIOD + HALF + 20      # 20 ns after the last falling edge
-    return {"power_pace.inc": pace_lines(clocks, stop)}
+    return {"power_pace.inc": pace_lines(clocks, stop, POWER_RISE, POWER_FALL, POWER_TMAX)}
 
 
 # --- forced-pattern parity bench (benches/parity.sp) -------------------------------------------

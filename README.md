@@ -40,7 +40,8 @@ guard the findings of the design reviews (`docs/review.md`). **extracted**: the 
 drawn `ridge_array16` (8 of them in the core) through its capacitance-only extraction, which every
 deck that instantiates the array does since the array is drawn; **schematic**: no drawn part is in
 that bench. The regulator, trees and shifters are schematic everywhere. Unless the row says
-otherwise, each figure is from the `.ci/run` of commit ad24ea4 on a clean clone (8 cores,
+otherwise (rows naming 1ad5780 come from the `.ci/run` of that commit, which ended SIGNOFF FAIL
+on the power bench's stopped sample, since mended), each figure is from the `.ci/run` of commit ad24ea4 on a clean clone (8 cores,
 2026-12-25; its `signoff run signoff/ridge.toml` ended SIGNOFF FAIL only because function_typical
 was not yet listed as open: the benches and rows are those of this tree, less the three guard rows
 since moved to `make guards`, whose figures below come from that same run). CI runs the whole
@@ -48,9 +49,9 @@ sign-off again on every landing and prints its own figures.
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-| function_typical | bit_errors = 0 | no figure: both 40-clock runs stopped by signoff at the bench's 90 minutes | extracted | not measured (pending) |
-| function_corners | bit_errors = 0 | no figure: all six runs stopped at 90 minutes | extracted; tt, ss, ff × 2 samples | not measured (pending) |
-| tau | ≤ 150 ps | 101.6 ps at 85 C (small-signal slope over 1-10 ps, island 0.965 V at the test edge, after six clocks of all eight banks); no figure at -20 C (the run crawls from its start and is stopped at the bench's limit) | extracted; ss, code 0 | not measured at -20 C (pending) |
+| function_typical | bit_errors = 0 | 0 on both samples (39 checked cycles each) | extracted; tt, 2 samples, `.ci/run` of 1ad5780 | met |
+| function_corners | bit_errors = 0 | 0 in all six runs | extracted; tt, ss, ff × 2 samples, `.ci/run` of 1ad5780 | met |
+| tau | ≤ 150 ps | 164.6 ps at -20 C (small-signal slope over 1-10 ps after six clocks of all eight banks from the DC point, island 0.9565 V at the test edge); 107.2 ps at 85 C | extracted; ss, code 0; signoff sim and the `.ci/run` of 1ad5780 | not met at -20 C (pending; no lever tried on the extracted array yet) |
 | psrr | ≥ 26 dB | 37.14 dB (tt 37.96, ss 37.31, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz | met |
 | phase_margin | ≥ 45 deg | 69.2 deg (tt 71.8, ss 69.2, ff 75.1) | extracted; codes 0/7, both load ends | met |
 | startup_peak | ≤ 1.32 V | 1.2546 V (tt 1.2546, ss 1.2491, ff 1.2518) | schematic; every start-up order and trim step | met |
@@ -63,9 +64,10 @@ sign-off again on every landing and prints its own figures.
 | counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
 | island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA | met |
 | island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 5.08 mV at code 0, 6.56 mV at code 7 | schematic; tt, 30 samples | met |
-| parity_changes (project) | ≥ 1 | no figure (the macro runs above) | extracted | not measured (pending) |
-| observe_path (project) | obs_errors = 0 | no figure (the macro runs above) | extracted | not measured (pending) |
-| island_droop (project, F13) | ≤ 30 mV | no figure (the macro runs above) | extracted | not measured (pending) |
+| parity_changes (project) | ≥ 1 | 11 at ss (tt 20 / 25, ss 29 / 11, ff 17 / 21) | extracted; `.ci/run` of 1ad5780 | met |
+| observe_path (project) | obs_errors = 0 | 0 in all six runs | extracted; `.ci/run` of 1ad5780 | met |
+| island_droop (project, F13) | ≤ 30 mV | 25.5 mV at ff (tt 22.1, ss 19.7) | extracted; `.ci/run` of 1ad5780 | met |
+| parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; signoff sim, tree of 1ad5780, recorded | met |
 | latch_tau_floor (project, F12) | ≤ 150 ps | 135.8 ps at -20 C, 80.2 ps at 85 C (one latch with its loads on a 0.92 V island) | schematic; ss | met |
 | select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0021 (tt 0.0011, ss 0.0021, ff 0.0016) | extracted | met |
 | neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0795 at ss (tt 0.0021, ff 0.0016) | extracted | met |
@@ -95,33 +97,36 @@ width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe
 ## Run time and CPU plan
 
 Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes; they are read from the
-time stamps of each run's folder in the `.ci/run` of commit ad24ea4 (8 cores, eight runs at once).
+time stamps of each run's folder in the `.ci/run` of commit 1ad5780 on a clean clone (8 cores, eight
+runs at once for most of the run, plus up to three recorded runs of other work on the same machine).
 
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples) | over 90: all six stopped at the bench's limit | 540 |
-| tau | 2 (ss at -20 and 85 C) | 35.9 at 85 C; -20 C crawls until the limit (70 in that run, 50 now) | 86 now (106 in that run) |
-| power | 2 (tt × 2 samples) | 21.7-22.0 | 44 |
-| loop | 3 | 9.3-10.4 | 29 |
-| psrr | 3 | 5.0-7.0 | 18 |
-| startup | 3 | 4.6-5.7 | 16 |
-| latch_m | 2 (ss at -20 and 85 C) | 1.6-1.8 | 3.4 |
-| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.1 | 2 |
-| shift, noise, regload | 3 each | under 0.2 | 0.4 |
-| array (`signoff run signoff/array.toml`: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 (4 min wall) |
-| **whole `.ci/run` of ad24ea4** | | | **about 800 CPU-minutes; 113.6 min wall on 8 cores** |
+| macro | 6 (tt, ss, ff × 2 samples) | 77-84 (tt 80, ss 84, ff 77); 56-63 with four at once | 482 |
+| tau | 2 (ss at -20 and 85 C) | 43 at -20 C; 85 C stopped at the then 50-minute limit (38 with four at once; the limit is now 70) | 93 |
+| power | 2 (tt × 2 samples) | 15 (sample 1); sample 2 stopped in the solver with the macro's new pacing, now mended (22 a run with this pacing in the CI of ad24ea4) | about 40 |
+| loop | 3 | 8-10 | 27 |
+| psrr | 3 | 4-7 | 18 |
+| startup | 3 | 4-5 | 14 |
+| latch_m | 2 (ss at -20 and 85 C) | 1 | 2 |
+| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.1 | under 1 |
+| shift, noise, regload | 3 each | under 0.5 | under 1 |
+| array (`signoff run signoff/array.toml`: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 (5 min wall) |
+| **whole `.ci/run` of 1ad5780** | | | **about 660 CPU-minutes; 98.2 min wall on 8 cores** |
 
 Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
-ff: 12.2-13.9 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1 — they ran in the CI of ad24ea4 and
-were moved out after it, which takes about 60 CPU-minutes off the tail of the run), `make parity`
-(the forced-pattern parity bench, over 60 minutes a run), `make mismatch`, `make crossings`.
+ff: 12.2-13.9 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1), `make parity` (the forced-pattern
+parity bench: 28-31 minutes a corner), `make mismatch` (48 runs, 116 CPU-minutes, plus the balance
+bench for the noise at -20 C, 27), `make crossings` (33 CPU-minutes, and 27 for the startup bench
+again after its mend). Results: `docs/crossings.md` and the design notes.
 
-The wall time is over the plan's 90 minutes (the limit is 120), and three times the 30-minute aim:
-the six macro runs hold six of the 8 cores for their whole 90-minute limit and give no figure, and
-the tau run at -20 C holds a seventh until its limit. Without the two guard benches and with the
-tau limit at 50 minutes the same run is estimated at about 100 minutes wall (not yet run so). The
-macro's run time with the extracted arrays is the open item that sets the whole CI
-(`docs/design-notes.md`: a 40-clock run does not finish in 90 minutes).
+The wall time is over the plan's 90 minutes (the limit is 120): the six macro runs hold six cores
+for 77-84 minutes with eight runs at once (56-63 with four), and the macro's and the tau bench's
+limits are now 105 and 70 minutes, so a run of this tree is expected at about 100-110 minutes wall;
+it has not been run whole here after those two changes and the power bench's mend. The macro's
+pacing was respaced for run time (26% fewer Newton iterations; design notes: a 40-clock run does
+not finish in 90 minutes); the device evaluation of its 5,995 PSP transistors, 44 ms an iteration,
+sets what is left.
 
 ## Set-up and use
 

@@ -269,38 +269,66 @@ is in the README.
 ### Tau bench's operating point with the extracted banks
 - Seen: with the eight banks extracted, the tau bench's DC point failed at ss at both -20 and
   85 C (gmin and source stepping fail, then "timestep too small" in the transient operating
-  point); the same deck with the schematic array converged (scratch op at ss, -20 C: island
-  0.9595 V). `.nodeset` on the regulator's nodes did not help.
-- Fix: the tau bench starts from initial conditions like the whole macro's decks (the regulator's
-  slow nodes, `uic`) and clocks from 200 ns. A slip on the way: the bank clock edge's 10% crossing
-  was then found in the first picoseconds, as the nodes leave 0 V, which made the bench's clock edge
-  250 ns long and stopped the run at 431 ns; the edge measures now start at 150 ns.
-- Result: at ss, 85 C tau_ps = 101.6 ps on the extracted array (small-signal slope over 1-10 ps),
-  island 0.965 V at the test edge after six clocks (visl_rise 1.039, 1.017, 0.988, 0.971, 0.968,
-  0.965 V: still settling by 3 mV a clock at the end), droop 17.6 mV; the local slopes between
-  neighbouring skews are 146.7, 114.3, 103.6, 98.0, 93.6, 89.6 and 65.9 ps from 0.5-1 ps to
-  10-50 ps, so the delay is not linear in ln(skew) over 1-10 ps either (signoff sim tau; the same
-  figures in the `.ci/run` of commit ad24ea4).
-- Still open at ss, -20 C: from initial conditions the run crawls from its start. A scratch copy
-  cut short, alone on a core, reached 20 ps in 43 s (52 time points) and 200 ps in 83 s (63 time
-  points; the island falls from 0.9485 to 0.886 V in the first 20 ps as the banks' nodes charge from
-  it), against 201.5 ns before the first clock edge; in the CI run signoff stopped it at the bench's
-  70 minutes without a figure. Copies with trapezoidal integration, reltol 1e-3, no `.ic` or the
-  island's `.ic` alone were no faster in their first minute; with VDDA and VDD also set by `.ic`
-  the copy stopped with "timestep too small" at the first time point, the solver naming the OTA
-  load resistor's inner node as singular, and replacing that resistor and its replica's by ideal
-  ones did not change the pace. At 85 C the first 201.5 ns take about 3 minutes. The row tau stands
-  in signoff/pending; next: start the banks' nodes at their reset levels (Q and QB high, trees at
-  their idle states) rather than at 0 V, or start from the schematic array's DC point, which
-  converges.
+  point); the same deck with the schematic array converged. The bench was then started from
+  initial conditions (the regulator's slow nodes, `uic`): at ss, 85 C that gave 101.6 ps (the
+  `.ci/run` of commit ad24ea4, island still falling 3 mV a clock from 1.039 V), but at ss, -20 C
+  the run crawled from its start (200 ps in 83 s alone on a core, 201.5 ns needed before the first
+  edge) and signoff stopped it at the bench's limit without a figure.
+- Cause, found on scratch copies (one bank on an ideal island, ss, -20 C, 20 ns): with the KLU
+  solver (which the deck asked for, and ngspice's default) the extracted array's capacitors between
+  signal nodes held Newton to about 35 iterations a time point on a circuit at rest (6,503
+  iterations, 50 s); the same deck with the Sparse 1.3 solver took 252 iterations (4 s), the
+  schematic array with KLU 366, and the extracted array with those capacitors split into two to
+  ground 248. With Sparse the whole bench's DC point converges by gmin stepping (793 iterations,
+  island 0.9595 V at -20 C, 0.9613 V at 85 C). The `uic` start added a second cost: the PSP models'
+  internal nodes cannot be given initial values, so the rails' step drove the hv shifters' inner
+  nodes to tens of volts for the first ns, each point a 20,507-equation solve. The banks' nodes at
+  their reset levels as `.ic` gave no gain (2,623 against 2,368 iterations over 300 ps).
+- Fix: `.options sparse` in the tau deck, and the bench starts from its DC point (no `.ic`, no
+  `uic`); what it measures is unchanged.
+- Result (signoff sim, ss, extracted): tau_ps 164.6 ps at -20 C, over the 150 ps limit (local
+  slopes 211.3, 179.8, 168.3, 161.3, 154.3, 146.0 and 92.4 ps from 0.5-1 ps to 10-50 ps; island
+  0.9565 V at the test edge, droop 16.1 mV; 27 minutes) and 107.2 ps at 85 C (island 0.9545 V,
+  droop 17.3 mV; 38 minutes). The row stands in signoff/pending with this figure.
+- Not yet checked: the whole-macro decks keep KLU (there the extracted array cost 6% over the
+  schematic, 3.7 iterations a point, so the same trouble is not seen); and whether the neighbours'
+  trrandom noise is non-zero in this bench, which starts its transients inside `.control` (see
+  "trrandom gave zeros").
 
-### Parity bench stopped at a reset edge
-- Seen: the forced-pattern parity bench (25 clocks, bench island) stopped at tt at 3.002 us,
-  2.3 ns after a falling edge, with "timestep too small" at the clock node, with reltol = 1e-3.
-- Fix tried: the bench runs at the sign-off's reltol = 1e-4. That run did not finish within 60
-  minutes at tt (signoff sim on a machine shared by eleven other runs), so the bench has no figure
-  yet; it is a recorded make target (`make parity`), not a CI row, and stands in signoff/pending.
-  Next: pace the reset edges as the macro bench does, at reltol = 1e-3.
+### Latch time constant on the extracted array at ss, -20 C (R3)
+- Seen: 164.6 ps on the extracted array against 135.8 ps for the schematic latch with its loads on
+  a 0.92 V island (latch_m, the F12 floor row).
+- What the figures point to (extraction read, no attempt yet): each of Q and QB of a unit carries
+  about 1.7 fF of wiring to the rails, 0.71 fF between Q and QB (which counts twice in the
+  differential mode) and 0.17 fF to its own tap output, none of which latch_m carries; and the bank
+  clock net's edge measures about 310 ps, longer than tau, so at small skews part of the decision is
+  taken while the clock devices are still turning on. The levers in order: the Q/QB route spacing
+  and length in the drawn array, a sharper bank clock edge, then the architecture's latch levers
+  (width multiple, PMOS length, well bias). Each attempt is to be drawn, extracted and run on this
+  bench; none is recorded yet.
+
+### Parity bench stopped at the clock edges
+- Seen: the forced-pattern parity bench (25 clocks, bench island) stopped at tt at 3.0023 us, 2.3 ns
+  after a rising edge ("timestep too small", node clk) at reltol 1e-3; at the sign-off's 1e-4 it
+  did not finish in 60 minutes on a machine shared by eleven runs. At ss its DC point did not
+  converge (every node NaN), as the tau and macro decks found with the extracted arrays, and from
+  `uic` with the rising edges paced it stopped at 1.2025 us, 2.5 ns after a falling edge (node sel).
+- Cause: with nothing to hold it, the step grew to 0.3 ns while the parity and observe trees
+  switched after each edge (0.5-1.4 ns steps across the trees and the observe flip-flop at the
+  falling edges), and a step that long across that switching left Newton without convergence; the
+  named node does not move and is not the cause.
+- Fix: breakpoints every 500 ps from 0.9 to 7.4 ns after each rising edge and from 0.9 to 9.9 ns
+  after each falling edge (steps at most about 0.2 ns there), reltol 1e-3 as in the whole macro, and
+  `uic` (the island is a bench source, so the core charges long before the first edge at 200 ns).
+- Result (make parity's bench through signoff sim, extracted arrays, tree of commit 1ad5780):
+  parity_errors 0 and inputs_toggled 24 of 24 at tt (28 minutes), ss (29 minutes) and ff (31 minutes), one run
+  of each on a machine running 8-10 others.
+- Seen on the way: the core's first-level observe select lines (S0/S0B, minimum inverters into the
+  TGs of all eight banks) are kicked at every clock edge by the 128 latch outputs through the TGs'
+  gate capacitance (S0 to -0.31 V and S0B to 0.61 V at a rising edge on a 0.95 V island, S0B to
+  1.24 V at a falling edge), back within 50 mV in 3-5 ns (tt and ss scratch runs). The observe
+  flip-flop samples about 0.1 ns after the falling CLK edge, before the island clock reaches the
+  latches, so the observe path does not see it at 2.5 MHz; a stronger select driver would remove it.
 
 ### A 40-clock run does not finish in 90 minutes with the extracted arrays
 - Seen: in the `.ci/run` of commit ad24ea4 (8 cores; six macro runs and two tau runs started
@@ -331,8 +359,24 @@ is in the README.
   3,914 to 2,370; the island differed by under 1 mV after the first clock; 1-5 of the 128 latches
   a cycle fell the other way (those nearest their balance point, where the step sets the
   outcome), and RND and OBS stayed valid levels. Copies at ss and ff, sample 2 (the two runs that
-  stopped in the first cut) ran the same 2,600 ns without a stop. The whole 40-clock runs are in
-  the README's results with the run that made them.
+  stopped in the first cut) ran the same 2,600 ns without a stop.
+- Result (signoff sim macro at ss and ff, both samples, extracted, four runs at once on a machine
+  running 7-9 ngspice runs): all four 40-clock runs finished, in 56-57 minutes at ff and 61-63 at
+  ss (84-94 s a clock); bit_errors 0, obs_errors 0 in 39 checked cycles each, 11-29 parity
+  changes, largest droop 19.7 mV at ss and 25.5 mV at ff. The two runs that stopped in the solver
+  in the first cut (ff sample 2 at 2.404 us, ss sample 2 at 9.605 us; review R4) ran through.
+- In the `.ci/run` of commit 1ad5780 (eight runs at once for the whole run) the six macro runs
+  took 77-85 minutes (115-126 s a clock; ss slowest), all with 0 bit errors and 0 observe errors;
+  the bench's limit is raised from 90 to 105 minutes for that load.
+- A slip in the same change: the power bench (code 7, island 1.2 V, the fastest latches) shared the
+  new spacing, and its sample 2 stopped in the first regeneration at 201.16 ns ("timestep too
+  small", node vref) in that CI run, and its deck still printed power_uw = -0 from averages over
+  the stub, which the row (at most 200 uW) would have taken as met. Fixes: the power bench keeps
+  the first spacing (80 / 200 / 200 ps, 5 ns between windows), with which both of its samples ran
+  in the CI of commit ad24ea4, and its deck prints no figure unless the run reached the end of its
+  measured window. The whole-macro deck's own prints (droop, island) have no such guard yet; a
+  stopped macro run fails its function rows through ridge.macro_check, which rejects a truncated
+  record.
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
@@ -357,3 +401,39 @@ is in the README.
   samples) the island's mean is 1.210 and 1.219 V against 1.200 V nominal; power 113.4 and
   113.6 uW (was 85.7 and 90.5; the rise is not yet split between the OTA's larger currents and
   the higher island).
+
+## Crossings and mismatch (recorded runs)
+
+### Startup's trim step had no edge
+- Seen: at the crossing fs, -20 C the startup bench's trim-step case (0 to 7 while clocked) stopped
+  with "timestep too small" 1 ns before the step (make crossings).
+- Cause: the TRIM bits were B-sources switching on `time < ttrim`, a step with no breakpoint,
+  although the bench's comment gave them 100 ps edges.
+- Fix: a PWL selector going from 0 to 1 over 100 ps at the trim time drives the bits. After it all
+  eight cases pass at all six crossings (peak 1.2425-1.2640 V, settle 32.8-82.0 us), and the locked
+  corners give the same figures as before (1.2546 / 1.2491 / 1.2518 V, 54.8 / 78.4 / 34.0 us).
+
+### Island error over its limit at the fast, hot, low-VDDA crossing
+- Seen: island_error 18.37 mV (limit 18) at ff, 85 C, VDD 1.08 V, VDDA 3.0 V, bcs, code 7 at
+  40 uA (schematic regulator); 15.63 mV at the locked ff corner.
+- Cause (scratch runs): VDDA alone moves it (18.37 / 16.72 / 15.63 mV at 3.0 / 3.3 / 3.6 V; VDD
+  1.08 against 1.32 V makes no difference). The pass device runs at VDDA - VISL across it while its
+  mirror diode runs at its own gate voltage, so at the lower rail the mirror gives less island
+  current for the same Gm current; the OTA's output must rise 13.7 mV more at 40 uA, which the
+  OTA's lowest gain (ff, hot, bcs) turns into 2-3 mV more error.
+- Fix: not made yet; listed in signoff/pending (crossing_island_error). Candidates: re-centre the
+  OTA's rest point by about +2 mV (by hand about 16.2 mV here but 17.8 mV at ff), a longer or
+  cascoded pass device and diode (keeping the pass-gate pole at least 5x the loop's bandwidth), or
+  more loop gain at the fast, hot end within the limit of review F14.
+
+### Mismatch sweep: sigma_s/sigma_n near 2, not near 10
+- Run: `make mismatch` (48 runs, tt, 2 samples x 16 extracted units, -20 / 25 / 85 C, 8 codes;
+  116 CPU-minutes) and the balance bench at tt, -20 C, codes 0 and 7 for sigma_n. Figures in
+  docs/crossings.md: sigma_s 1.340 ps (code 0) to 0.963 ps (code 7) at -20 C, adjacent-code
+  correlation at least 0.9989; sigma_n 0.657 ps (code 0) and 0.595 ps (code 7); sigma_s/sigma_n
+  2.04 at code 0 and 1.62 at code 7 (target at most 13).
+- Open: the plan expected a floor of about 10 and the review's F11 estimate was 17-20 at minimum
+  size. The two figures come from different benches (the array's edge skew with mismatch; the
+  injected noise current referred to skew); whether both refer a latch-node offset to skew the same
+  way is not checked, and the model depends on it.
+
