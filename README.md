@@ -104,7 +104,7 @@ runs at once for most of the run, plus up to three recorded runs of other work o
 |---|---|---|---|
 | macro | 6 (tt, ss, ff × 2 samples) | 77-84 (tt 80, ss 84, ff 77); 56-63 with four at once | 482 |
 | tau | 2 (ss at -20 and 85 C) | 43 at -20 C; 85 C stopped at the then 50-minute limit (38 with four at once; the limit is now 70) | 93 |
-| power | 2 (tt × 2 samples) | 15 (sample 1); sample 2 stopped in the solver with the macro's new pacing, now mended (22 a run with this pacing in the CI of ad24ea4) | about 40 |
+| power | 2 (tt × 2 samples) | 15 (sample 1); sample 2 stopped in the solver with the macro's new pacing, now mended: 26-27 a run with the first pacing again (signoff sim, tree of a176231, two at once) | about 54 |
 | loop | 3 | 8-10 | 27 |
 | psrr | 3 | 4-7 | 18 |
 | startup | 3 | 4-5 | 14 |
