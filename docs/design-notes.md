@@ -376,7 +376,8 @@ is in the README.
   in the CI of commit ad24ea4, and its deck prints no figure unless the run reached the end of its
   measured window. The whole-macro deck's own prints (droop, island) have no such guard yet; a
   stopped macro run fails its function rows through ridge.macro_check, which rejects a truncated
-  record.
+  record. With the first spacing again, signoff sim power (tt, both samples, tree of a176231)
+  gave 113.42 and 113.62 uW, island 1.210 and 1.219 V at code 7, 26-27 minutes a run.
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
