@@ -80,7 +80,7 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 option reltol=1e-3
 run
 * a run that the solver stopped early prints no figure, so the row cannot be met by averages over
-* a stub (a stopped run once printed power_uw = -0: design notes, run time of the whole macro)
+* a stub (a stopped run once printed power_uw = -0: design notes, a 40-clock run does not finish in 90 minutes)
 let tend = time[length(time)-1]
 if tend < 4e-06
   echo "power: the run ended at $&tend s, before the end of its measured window; no figure"

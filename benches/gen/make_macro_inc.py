@@ -52,8 +52,8 @@ NOISE_SIGMA = "200n"    # A, see the comment written into macro_noise.inc
 # interval and drops to first order, and the step then at most doubles, so a window spaced s apart
 # takes about 4-5 time points an interval and no step in it is longer than about 0.4 s. The spacing
 # is therefore chosen from the longest step each phase allows, not the step itself (the first
-# spacings, 80 and 200 ps, gave 17-42 ps steps and 77% of the run's time points; design notes: run
-# time of the whole macro).
+# spacings, 80 and 200 ps, gave 17-42 ps steps and 77% of the run's time points;
+# design notes: a 40-clock run does not finish in 90 minutes).
 PACE_STEP = 0.16        # ns: regeneration; steps <= ~65 ps against tau ~50-140 ps over the corners
 TAIL_STEP = 0.34        # ns: the logic that follows the regeneration; steps <= ~0.14 ns
 RESET_STEP = 0.43       # ns: the reset and what follows it; steps <= ~0.17 ns (a 0.4 ns step across
@@ -264,7 +264,8 @@ def macro_files(clocks):
 # The power bench runs at code 7 (island 1.2 V, the fastest latches): with the macro's spacing its
 # sample 2 stopped in the first regeneration (201.16 ns, "timestep too small", the CI run of
 # commit 1ad5780), so it keeps the first, denser spacing and 5 ns between the windows, with which
-# both samples ran in the CI of commit ad24ea4 (design notes: run time of the whole macro).
+# both samples ran in the CI of commit ad24ea4 (design notes: a 40-clock run does not finish in
+# 90 minutes).
 POWER_RISE = ((0.9, 3.7, 0.08), (3.7, 7.5, 0.2))
 POWER_FALL = ((0.9, 9.5, 0.2),)
 POWER_TMAX = 5

@@ -51,7 +51,7 @@ sign-off again on every landing and prints its own figures.
 |---|---|---|---|---|
 | function_typical | bit_errors = 0 | 0 on both samples (39 checked cycles each) | extracted; tt, 2 samples, `.ci/run` of 1ad5780 | met |
 | function_corners | bit_errors = 0 | 0 in all six runs | extracted; tt, ss, ff × 2 samples, `.ci/run` of 1ad5780 | met |
-| tau | ≤ 150 ps | 164.6 ps at -20 C (small-signal slope over 1-10 ps after six clocks of all eight banks from the DC point, island 0.9565 V at the test edge); 107.2 ps at 85 C | extracted; ss, code 0; signoff sim and the `.ci/run` of 1ad5780 | not met at -20 C (pending; no lever tried on the extracted array yet) |
+| tau | ≤ 150 ps | 164.6 ps at -20 C (small-signal slope over 1-10 ps after six clocks of all eight banks from the DC point, island 0.9565 V at the test edge); 107.2 ps at 85 C | extracted; ss, code 0; -20 C: signoff sim and the `.ci/run` of 1ad5780 (both 164.6 ps); 85 C: signoff sim only (in that CI run it stopped at the bench's then 50 minutes) | not met at -20 C (pending; no lever tried on the extracted array yet) |
 | psrr | ≥ 26 dB | 37.14 dB (tt 37.96, ss 37.31, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz | met |
 | phase_margin | ≥ 45 deg | 69.2 deg (tt 71.8, ss 69.2, ff 75.1) | extracted; codes 0/7, both load ends | met |
 | startup_peak | ≤ 1.32 V | 1.2546 V (tt 1.2546, ss 1.2491, ff 1.2518) | schematic; every start-up order and trim step | met |

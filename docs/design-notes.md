@@ -286,7 +286,8 @@ is in the README.
   their reset levels as `.ic` gave no gain (2,623 against 2,368 iterations over 300 ps).
 - Fix: `.options sparse` in the tau deck, and the bench starts from its DC point (no `.ic`, no
   `uic`); what it measures is unchanged.
-- Result (signoff sim, ss, extracted): tau_ps 164.6 ps at -20 C, over the 150 ps limit (local
+- Result (signoff sim, ss, extracted, the tau deck of commit 1ad5780; the same -20 C figure in that
+  commit's `.ci/run`): tau_ps 164.6 ps at -20 C, over the 150 ps limit (local
   slopes 211.3, 179.8, 168.3, 161.3, 154.3, 146.0 and 92.4 ps from 0.5-1 ps to 10-50 ps; island
   0.9565 V at the test edge, droop 16.1 mV; 27 minutes) and 107.2 ps at 85 C (island 0.9545 V,
   droop 17.3 mV; 38 minutes). The row stands in signoff/pending with this figure.
@@ -390,6 +391,9 @@ is in the README.
 - In the cycles that the stopped tt runs did complete, sample 1 showed one bit error in 6 checked
   cycles and sample 2 one observe error in 12 (ridge.macro_check on the partial records). The
   sign-off run of this commit gives the full figures (README); a cause is not yet found.
+- Since: in the `.ci/run` of commit 1ad5780 (the respaced pacing) all six 40-clock runs gave 0
+  bit errors and 0 observe errors over 39 checked cycles each; the partial-record errors above were
+  not seen again, and their cause was not looked for further.
 
 ### Island low at code 7 while clocked
 - Seen: in the `power` runs (sim power, tt, code 7, two mismatch samples) the island averaged

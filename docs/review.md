@@ -6,7 +6,8 @@ with the test or run that shows it handled and its latest result. "CI run" is th
 commit ad24ea4 on a clean clone (8 cores, 2026-12-25), whose `signoff run signoff/ridge.toml` ran
 every row (it failed only on function_typical, which had no figure and was not yet listed open);
 "first-cut CI" is the `.ci/run` of commit c478ef1 (2026-12-24, schematic throughout). "signoff sim"
-is `signoff sim signoff/ridge.toml BENCH --corner C`; "scratch" is a project deck run by hand at one
+is `signoff sim signoff/ridge.toml BENCH --corner C`; "the `.ci/run` of commit 1ad5780" is the later clean-clone run
+(8 cores, 2026-12-25, SIGNOFF FAIL on the power bench's stopped sample, mended after it); "scratch" is a project deck run by hand at one
 corner with the kit's models added. Figures say extracted where the drawn array was simulated
 through its extraction, schematic otherwise.
 
@@ -26,7 +27,7 @@ through its extraction, schematic otherwise.
 | F10 | The OTA runs out of output headroom at sf under full load | `regload` bench: DC load sweep 0-40 uA; project row ota_headroom (≥ 150 mV, tt, ss, ff) | CI run: headroom_mv = 211.8 / 224.6 / 186.0 at tt / ss / ff (reworked OTA, its output resting at the Gm replica's voltage): met. Load regulation 0.36-0.77 mV/uA (`regload`). The sf, -20 C crossing is not yet run on the reworked OTA Crossings (make crossings, schematic; docs/crossings.md): headroom 174.5-242.4 mV at all six crossings incl. sf, -20 C: holds; island_error 18.37 mV at ff, 85 C, VDDA 3.0 V, bcs (limit 18): over, listed in signoff/pending (crossing_island_error) |
 | F11 | The count budget can't be met; the XOR needs a sum, not a count | `noise` bench gives σn; project row noise_ktc (σn over √(kT/C) of the node within 1.5× either way, tt, ss, ff); the entropy command with σs and the sum comes with the model | signoff sim: white node noise 884 / 814 / 970 uV at tt / ss / ff against √(kT/C) of 868 / 839 / 929 uV: vn_over_ktc 1.02 / 0.971 / 1.044, met. σs and the sum: not built The mismatch sweep (make mismatch, extracted units, tt): σs 1.340 ps (code 0) to 0.963 ps (code 7) at -20 C, σn 0.657 / 0.595 ps from the balance bench, σs/σn 2.04 / 1.62 (target ≤ 13); far under the review's estimate, and whether both benches refer an offset to skew alike is not yet checked (design notes) |
 | F12 | τ can't reach the 100 ps target; 150 ps pushes power | `latch_m` τ for m = 1, 2, 4, 8 at ss -20/85 C; project row latch_tau_floor (the chosen m on a 0.92 V island, code 0 less the droop budget, ≤ 150 ps at ss, -20 and 85 C); `tau` and `power` | m = 4 chosen: signoff sim latch_m at ss gives 135.8 ps at -20 C and 80.2 ps at 85 C (m = 1/2/8: 207/162/119 ps at -20 C); met. The 125 ps schematic target of the plan is missed by the single latch at 0.92 V; tau_ps and power_uw: README |
-| F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the island voltage before each rising edge, the largest droop after one and the charge drawn from VDDA per clock; project row island_droop (≤ 30 mV, every corner, 2 samples); `tau` clocks all 8 banks | 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. CI run: droop in the tau bench 17.6 mV (ss, 85 C, extracted). island_droop has no figure on this tree: the macro runs do not finish within their 90 minutes (R4) |
+| F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the island voltage before each rising edge, the largest droop after one and the charge drawn from VDDA per clock; project row island_droop (≤ 30 mV, every corner, 2 samples); `tau` clocks all 8 banks | 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. island_droop in the `.ci/run` of commit 1ad5780 (extracted, 40 clocks, 2 samples a corner): 22.1 / 19.7 / 25.5 mV at tt / ss / ff, met; droop in the tau bench 16.1 mV at -20 C and 17.3 mV at 85 C (signoff sim, ss, extracted, from the DC point) |
 | F14 | An OTA gain at the top of 25-35 dB breaks the 45° margin | `loop` prints A, UGB, the OTA pole and pm_deg, codes 0 and 7, both load ends; project rows ota_pole_ratio (≥ 5, worst case, tt, ss, ff) and loop_replica (the bench's copy of the regulator within 1 mV of the IP's) | CI run: A = 18.0-27.8 dB over tt / ss / ff (reworked OTA, explicit load); pole_ratio = 7.68 / 6.20 / 10.27: met (the first cut missed it at ff, 4.76); replica_dv_mv below 1.1e-9 mV at every corner: met |
 | F15 | The run-time budgets don't add up | timed macro runs; the wall time of one whole `signoff run` on 8 cores | the `.ci/run` of commit 1ad5780: the six 40-clock macro runs took 77-84 minutes each with eight runs at once (115-126 s a clock), 56-63 with four; 5,995 PSP devices at 44 ms a Newton iteration and about 1,600 iterations a clock after the pacing's respacing; whole run 98.2 min wall (README) |
 
@@ -47,11 +48,11 @@ capacitance-only extraction (every deck that instantiates the array), "schematic
 
 | # | finding | test or run | latest result |
 |---|---|---|---|
-| R1 | The island sits far under its code while clocked | ridge_regulator reworked (K = 40, Rs 33 kOhm, OTA tail 8 uA with cascodes, explicit load to a Gm replica); `island` bench (regulator alone, codes 0 and 7, loads 0 and 40 uA), project row island_error (≤ 18 mV, tt, ss, ff); `macro` prints the clocked island's mean (visl_mean_mv) | island_error 12.7 / 10.2 / 15.6 mV at tt / ss / ff (schematic regulator): met. Load regulation 0.36-0.77 mV/uA (`regload`, was 1.0-1.5). Clocked island: in the `power` runs (10 clocks, tt, code 7, extracted, the `.ci/run` of commit ad24ea4) the island's mean is 1.210 and 1.219 V against 1.200 V nominal (the first cut: 1.157 and 1.101 V); the macro's own visl_mean_mv has no figure yet, as its runs do not finish (R4) |
+| R1 | The island sits far under its code while clocked | ridge_regulator reworked (K = 40, Rs 33 kOhm, OTA tail 8 uA with cascodes, explicit load to a Gm replica); `island` bench (regulator alone, codes 0 and 7, loads 0 and 40 uA), project row island_error (≤ 18 mV, tt, ss, ff); `macro` prints the clocked island's mean (visl_mean_mv) | island_error 12.7 / 10.2 / 15.6 mV at tt / ss / ff (schematic regulator): met. Load regulation 0.36-0.77 mV/uA (`regload`, was 1.0-1.5). Clocked island: in the `power` runs (10 clocks, tt, code 7, extracted, the `.ci/run` of commit ad24ea4) the island's mean is 1.210 and 1.219 V against 1.200 V nominal (the first cut: 1.157 and 1.101 V); the clocked island at code 0 over the 40-clock macro runs (visl_mean_mv, `.ci/run` of commit 1ad5780, extracted): 955.6 / 961.4 mV at tt, 959.0 / 964.2 at ss, 948.8 / 955.0 at ff, against 950 mV nominal |
 | R2 | The OTA's offset moves the island by 30-40 mV (1σ) | input pair 28/0.7 um (19.6 um²) and mirror 5/4 um (20 um²); project rows island_sigma_code0 and island_sigma_code7 (σ of VISL over 30 fixed-seed samples at tt, ≤ 10 mV) | σ = 5.08 mV at code 0 and 6.56 mV at code 7 (30 samples, tt): met. Single samples lie up to 30 mV from their code; the trim picks its code by the latches' ones-fractions, not by voltage |
 | R3 | τ is measured on an idle island by a fit that leans on large skews | `tau`: the small-signal slope over 1-10 ps on the extracted array, after 6 clocks of all eight banks on the regulator at code 0; prints the island at the test edge and the local slopes from 0.5 to 50 ps | ss, extracted, from the bench's DC point (Sparse solver; design notes: tau bench's operating point): tau_ps 164.6 ps at -20 C, over the 150 ps limit (island 0.9565 V at the test edge, droop 16.1 mV; local slopes 211.3 ps at 0.5-1 ps falling to 146.0 ps at 7-10 ps) and 107.2 ps at 85 C (island 0.9545 V) (signoff sim tau on the tree of commit 1ad5780). The row stands in signoff/pending with that figure; no latch or layout lever is yet tried on the extracted array (design notes: latch time constant on the extracted array) |
-| R4 | Two of six macro runs stop in the solver at the latches' reset | pacing placed from the island clock's edges: after each falling edge a breakpoint every 0.2 ns from 0.9 to 9.5 ns (covers the reset behind the delay cells and the trees behind it); `.ic` of the reworked regulator limited to its slow nodes | met: with the respaced pacing (design notes: a 40-clock run does not finish in 90 minutes) all six 40-clock runs of the `.ci/run` of commit 1ad5780 finished (77-84 minutes with eight runs at once), 0 bit errors and 0 observe errors each, 11-29 parity changes, droop at most 25.5 mV; the two runs that stopped in the first cut (ff sample 2 at 2.404 us, ss sample 2 at 9.605 us) ran through there and in a signoff sim of ss and ff before it. The power bench, at code 7, stopped in its first regeneration with the new spacing and keeps the first one (design notes) |
-| R5 | The review's guards do not run in CI | project rows select_balance, neighbour_balance (F1, F4), hold_margin (F7), shifter_flips (F8), noise_ktc (F11), ota_headroom (F10), ota_pole_ratio (F5, F14), loop_replica, island_droop (F13), latch_tau_floor (F12): every one in `signoff/ridge.toml`, so CI runs each | extracted where the bench holds the array: neighbour_shift_sigma 0.0021 / 0.079 / 0.0016 and sel_shift_sigma 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (met; the schematic's 0.122 at ss is gone); ota_pole_ratio 7.67 / 6.19 / 10.24 (met); ota_headroom 212 / 225 / 186 mV (met); loop_replica below 5e-10 mV; in the `.ci/run` of commit ad24ea4 every one of these rows was run: shifter_flips 24 of 24, noise_ktc 0.971-1.044, latch_tau_floor 135.8 ps, hold_margin 2301.3 ps; island_droop has no figure (the macro runs). Since that run, select_balance, neighbour_balance and hold_margin are a recorded make target (`make guards`, benches/recorded/guards.toml), as the CPU table does not hold them (README) |
+| R4 | Two of six macro runs stop in the solver at the latches' reset | pacing placed from the island clock's edges (after each rising edge breakpoints every 160 ps from 0.9 to 3.78 ns and every 340 ps from 4.1 to 7.5 ns; after each falling edge every 430 ps from 0.9 to 9.5 ns, which covers the reset behind the delay cells and the trees behind it; steps in a window at most about 0.4 of the spacing); `.ic` of the reworked regulator limited to its slow nodes | met: with the respaced pacing (design notes: a 40-clock run does not finish in 90 minutes) all six 40-clock runs of the `.ci/run` of commit 1ad5780 finished (77-84 minutes with eight runs at once), 0 bit errors and 0 observe errors each, 11-29 parity changes, droop at most 25.5 mV; the two runs that stopped in the first cut (ff sample 2 at 2.404 us, ss sample 2 at 9.605 us) ran through there and in a signoff sim of ss and ff before it. The power bench, at code 7, stopped in its first regeneration with the new spacing and keeps the first one (design notes) |
+| R5 | The review's guards do not run in CI | project rows select_balance, neighbour_balance (F1, F4), hold_margin (F7), shifter_flips (F8), noise_ktc (F11), ota_headroom (F10), ota_pole_ratio (F5, F14), loop_replica, island_droop (F13), latch_tau_floor (F12): every one in `signoff/ridge.toml`, so CI runs each | extracted where the bench holds the array: neighbour_shift_sigma 0.0021 / 0.079 / 0.0016 and sel_shift_sigma 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (met; the schematic's 0.122 at ss is gone); ota_pole_ratio 7.67 / 6.19 / 10.24 (met); ota_headroom 212 / 225 / 186 mV (met); loop_replica below 5e-10 mV; in the `.ci/run` of commit ad24ea4 every one of these rows was run: shifter_flips 24 of 24, noise_ktc 0.971-1.044, latch_tau_floor 135.8 ps, hold_margin 2301.3 ps; island_droop (the macro runs) was first measured in the `.ci/run` of commit 1ad5780: 25.5 mV worst, at ff. Since that run, select_balance, neighbour_balance and hold_margin are a recorded make target (`make guards`, benches/recorded/guards.toml), as the CPU table does not hold them (README) |
 | R6 | The function rows pass with a parity-tree input missing | `parity` bench: the 128-latch core on a bench island, latch states forced by bench currents (two all-zero cycles, a walking thermometer through the 16 inputs of bank 0, then one latch in each of banks 1-7); PAR and RND checked each cycle; project rows parity_errors (= 0) and parity_inputs (24 of 24 inputs seen to flip both) | met at tt, ss and ff (`make parity`'s bench through signoff sim, extracted arrays, tree of commit 1ad5780; recorded, not in CI): parity_errors 0 and inputs_toggled 24 of 24 at each corner, 28-31 minutes a run; the bench is paced after each clock edge at reltol 1e-3 and starts from `uic` (design notes: parity bench stopped at the clock edges) |
 | R7 | Script-typed decks without their script | `benches/gen/make_macro_inc.py` and `benches/gen/make_tau_inc.py` write every machine-typed part (pacing, noise sources, select sequence, saves, records, forced patterns, tau banks) into `benches/inc/*.inc`, each headed GENERATED; the decks are hand-written and short; `tests/test_generated.py` fails if an include differs from what its script writes | the decks: macro.sp 81 lines, power.sp 92, parity.sp 67, tau.sp 148; the test passes (pytest, this tree) |
 | R8 | CI time grows with every remaining part | the README's CPU table from timed runs; the whole `.ci/run` on a clean clone | the `.ci/run` of commit 1ad5780: about 660 CPU-minutes, 98.2 min wall on 8 cores, over the 90-minute budget (the limit is 120); it ended SIGNOFF FAIL on the power bench's stopped sample 2, mended after it (not yet run whole again). Per-bench table: README |
