@@ -11,7 +11,7 @@ CONFIG := signoff/ridge.toml
 ARRAY := signoff/array.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity guards
+.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity guards scurve tau8
 
 all: macro
 
@@ -34,13 +34,18 @@ pending:
 	@cat signoff/pending
 
 # CI: the drawn array (built into build/, never committed), the tests, the array's own sign-off
-# (DRC, LVS, extraction, its row and its planted fault), the sign-off run whole (it fails CI on any failure that is not pending), and the
-# pending list, printed whatever the outcome.
+# (DRC, LVS, extraction, its row and its planted fault) beside the whole sign-off run (each fails
+# CI on any failure that is not pending; the array's report is printed after the main one), and
+# the pending list, printed whatever the outcome.
 check: deps layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	signoff run $(ARRAY) || status=1; \
+	mkdir -p build; \
+	( signoff run $(ARRAY) > build/array_signoff.log 2>&1; echo $$? > build/array_signoff.rc ) & \
 	signoff run $(CONFIG) || status=1; \
+	wait; \
+	echo "== signoff run $(ARRAY)"; cat build/array_signoff.log; \
+	[ "$$(cat build/array_signoff.rc)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -85,6 +90,21 @@ parity: layout
 # balance at tt, ss and ff (F1, F4) and the hold margin at fast, hot, low core rail (F7).
 guards: layout
 	signoff sim benches/recorded/guards.toml balance hold -j 4 --out build/guards
+
+# The S-curve (review R11): one latch's decisions under seeded noise sized from the noise bench at
+# ss, -20 C, five skews around its balance skew, a probit fit (benches/recorded/scurve.toml).
+scurve:
+	signoff sim signoff/ridge.toml noise --corner ss --out build/scurve/noise
+	n=build/scurve/noise/spec/noise/ss/run.log; signoff sim benches/recorded/scurve.toml scurve --corner ss \
+	  --at sne=$$(sed -n 's/^sn_node = //p' $$n) --at snr=$$(sed -n 's/^sn_reset = //p' $$n) \
+	  --at ind=$$(sed -n 's/^in_d_na = //p' $$n) --out build/scurve
+
+# The eight-bank tau run on the regulator (review R9, R12), at ss, -20 C: the island at the test
+# edge for the one-bank tau bench; s0 is that bench's balance skew at the same corner.
+tau8: layout
+	signoff sim signoff/ridge.toml tau --corner ss --at temp=-20 --out build/tau8/one
+	s0=$$(sed -n 's/^s0_ps = //p' build/tau8/one/spec/tau/ss_temp_-20.0/run.log); \
+	signoff sim benches/recorded/tau8.toml tau8 --corner ss --at temp=-20 --at s0=$${s0}p --out build/tau8/m20
 
 clean:
 	rm -rf build

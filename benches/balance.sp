@@ -5,12 +5,33 @@ Ridge balance: balance skew of one latch against the observe select and its XOR 
 * (its RN, then its SN, 200 ps late). Otherwise latch 5 gets the bank clock edge on both inputs.
 * One bank, rebuilt with split clocks around ridge_array16 and ridge_bank_trees; the other 14
 * latches are clocked from the bank net through the bank's own buffer.
-* Noise unit: a separate copy of the noise bench's circuit (one latch, Q tied to QB, its loads)
-* gives the per-node white noise current in_na (.noise, an estimate); the balance skew's shift
-* when in_na is injected at latch 4's Q, times sqrt(2) (both nodes' noise acts on the decision), is
-* sigma_n_ps, the noise expressed as skew. Shifts are printed in ps and over sigma_n_ps.
-* Prints: bal_sel_j_ps bal_sel_j1_ps bal_sel_far_ps bal_n0_ps bal_n1_ps sigma_n_ps sel_shift_ps
-* neighbour_shift_ps sel_shift_sigma neighbour_shift_sigma in_na
+* Noise as skew (sigma_n, review R11), two parts added in quadrature:
+*  - evaluate: a differential noise unit (a separate copy of the noise bench's copy B: one latch
+*    with its loads, Q and QB joined at DC only) gives gd, the regenerating mode's conductance, and
+*    vnd^2 = Bd * integral |Zd|^2 df, the variance of the equivalent initial Q - QB offset that its
+*    white noise (.noise, an estimate) leaves from the release on. The per-node current whose
+*    offset times sqrt(2) is vnd, in_d = sqrt(2) vnd / |Zd(0)|, is injected at latch 4's Q as a
+*    step at its SN edge (t0), so that it acts on the regeneration only and sets no offset through
+*    the clock PMOS during reset; the balance skew's shift, times sqrt(2) (both nodes' noise acts
+*    on the decision), is sigma_n_eval_ps. The joined node's in_na (the noise bench's copy A, the
+*    macro's sizing; it shorts the Q-QB coupling) is printed beside it, with the evaluate part it
+*    would give (sigma_n_eval_joined_ps, scaled: the shift is linear in the current).
+*  - reset: the differential voltage Q - QB that the reset leaves at the release has variance
+*    kT/Cd, Cd the Q-QB port capacitance of latch 4 in the array as it stands in reset (extracted
+*    when the array is: Im(Y)/(2 pi f) of a 1 A ac current from QB into Q at 100 MHz, printed at
+*    10 MHz and 1 GHz too). Its weight as skew: a small differential charge qp (a 4 uA, 2 ps pulse
+*    from QB into Q) at times over the SN edge, each run at the reference balance skew; the
+*    decision's linear response (Q - QB at the time tm when a run 'dsk' below balance last rises
+*    through 50 mV) over that of a skew step (runs +-dsk) gives each pulse's skew. Before the clock PMOS is
+*    off a charge leaks away, once the latch regenerates it is amplified less: the largest
+*    (ps per C, at the release) times the charge sigma sqrt(kT Cd) is sigma_n_reset_ps; dsk = 0.2 ps.
+*    Linearity is checked (even part of the +-dsk response under 10%, each pulse's response within
+*    3 times dsk's); else no figures. The scan is echoed (scan <tp, ps> <ps per mV>).
+*  - sigma_n_ps = sqrt(sigma_n_eval_ps^2 + sigma_n_reset_ps^2); shifts are printed in ps and over it.
+* Prints: bal_sel_j_ps bal_sel_j1_ps bal_sel_far_ps bal_n0_ps bal_n1_ps sigma_n_eval_ps
+* sigma_n_reset_ps sigma_n_ps cd_reset_ff cd10m_ff cd1g_ff ktcd_uv reset_ps_per_mv t_rel_ps
+* lin_even sel_shift_ps neighbour_shift_ps sel_shift_sigma neighbour_shift_sigma in_na in_d_na
+* sigma_n_eval_joined_ps
 .include circuit/ridge_latch.spice
 .include circuit/ridge_tap.spice
 .include circuit/ridge_xor2.spice
@@ -18,12 +39,12 @@ Ridge balance: balance skew of one latch against the observe select and its XOR 
 .include circuit/ridge_array16.spice
 .include circuit/ridge_bank.spice
 
-.param visl=0.95 skew=0 t0=1n tedge=80p s0=0 s1=0 s2=0 s3=0 nsk=0 iinj=0
+.param visl=0.95 skew=0 t0=1n tedge=80p s0=0 s1=0 s2=0 s3=0 nsk=0 iinj=0 ipul=0 tp=0
 * --- island: code 0 from a bench supply through 100 ohm into 30 pF of cap_cmim and the bank's decoupling
 Vsup vsup 0 {visl}
 Rsup vsup isl 100
 xcl isl 0 cap_cmim w=100u l=100u m=2
-XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=40   ; the bank's MOS decoupling, as in ridge_bank
+XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=80   ; the bank's MOS decoupling, as in ridge_bank
 * --- bank clock: bench edge through 100 ohm into the bank's own clock buffer
 Vck ck_s 0 pwl(0 0 {t0-150p} 0 {t0-150p+tedge} {visl})
 Rck ck_s ck 100
@@ -37,8 +58,14 @@ Vpsn psn_s 0 pwl(0 0 {t0+max(-nsk,0)} 0 {t0+max(-nsk,0)+tedge} {visl})
 Vprn prn_s 0 pwl(0 0 {t0+max(nsk,0)} 0 {t0+max(nsk,0)+tedge} {visl})
 Rpsn psn_s sn5 100
 Rprn prn_s rn5 100
-Iinj 0 q4x dc {iinj}
+* noise-equivalent current at latch 4's Q, from the SN edge on (evaluate only, R11)
+Iinj 0 q4x pwl(0 0 {t0} 0 {t0+1p} {iinj})
+* differential charge pulse from QB into Q at t0+tp (weight of the reset's sampled offset): 2 ps at ipul
+Ipul qb4x q4x pwl(0 0 {t0+tp} 0 {t0+tp+0.5p} {ipul} {t0+tp+1.5p} {ipul} {t0+tp+2p} 0)
 Vpr q4x xa.q4 0
+Vprb qb4x xa.qb4 0
+* the Q-QB port of latch 4, for its capacitance in reset (ac only)
+Idm qb4x q4x dc 0 ac 1
 xa ckl ckl ckl ckl sn4 sn5 ckl ckl ckl ckl ckl ckl ckl ckl ckl ckl
 + ckl ckl ckl ckl rn4 rn5 ckl ckl ckl ckl ckl ckl ckl ckl ckl ckl
 + qx0 qx1 qx2 qx3 qx4 qx5 qx6 qx7 qx8 qx9 qx10 qx11 qx12 qx13 qx14 qx15
@@ -84,6 +111,24 @@ xnx2 ny1 0 ny2 nisl 0 ridge_xor2
 xns2 nys1 0 nys2 nisl 0 ridge_xor2
 xngq nqo nm0 nisl 0 nisl 0 ridge_tgate
 xngb nbo nd0 nisl 0 nisl 0 ridge_tgate
+* --- differential noise unit (as the noise bench's copy B): Q and QB joined at DC only by 1 GH
+* (open from 1 kHz up), a 1 A ac current from QB into Q drives the regenerating mode
+Rdsn nisl dsn 1k
+Rdrn nisl drn 1k
+xdl dsn drn dq dqb nisl 0 ridge_latch
+Ldc dq dqb 1e9
+Indm dqb dq dc 0 ac 1
+xdtq dq dqx dqo nisl 0 ridge_tap
+xdtb dqb dbx dbo nisl 0 ridge_tap
+xdtn nisl dnx dno nisl 0 ridge_tap
+xdx1 dqx dnx dy1 nisl 0 ridge_xor2
+xds1 dbx dnx dys1 nisl 0 ridge_xor2
+xdx2 dy1 0 dy2 nisl 0 ridge_xor2
+xds2 dys1 0 dys2 nisl 0 ridge_xor2
+xdgq dqo dm0 nisl 0 nisl 0 ridge_tgate
+xdgqs dno dm0 0 nisl nisl 0 ridge_tgate
+xdgb dbo dd0 nisl 0 nisl 0 ridge_tgate
+xdgbs dno dd0 0 nisl nisl 0 ridge_tgate
 
 .options method=gear reltol=1e-4
 .control
@@ -104,13 +149,51 @@ let bw = (f2*sin2[60] - f1*sin2[50])/(f2 - f1)
 let rr = ac1.r0
 let ff = ac1.fp
 let innoise = (1/(2*rr))*sqrt(2*bw*rr*rr*1.5708*ff)
-let inj[0] = innoise
+let inj[1] = innoise
+* the differential unit: gd, the port's white noise Bd and vnd^2 = Bd * integral |Zd|^2 df (the
+* variance of the equivalent initial Q - QB offset that white noise from the release leaves); the
+* current injected at one node is the one whose offset, i |Zd(0)| / 2, times sqrt(2) (two nodes)
+* is vnd: i = sqrt(2) vnd / |Zd(0)| (noise bench: the joined node's in_na overstates it)
+setplot ac1
+let zdn = v(dq) - v(dqb)
+let zdn2 = mag(zdn)*mag(zdn)
+let frn = real(frequency)
+let zint = 0
+let i = 1
+while i < length(frn)
+  let zint = zint + 0.5*(zdn2[i] + zdn2[i-1])*(frn[i] - frn[i-1])
+  let i = i + 1
+end
+let zdn0 = mag(zdn[0])
+noise v(dq,dqb) Indm dec 10 1k 100G
+setplot noise3
+let sdn2 = inoise_spectrum*inoise_spectrum
+let g1 = real(frequency[50])
+let g2 = real(frequency[60])
+let bdw = (g2*sdn2[60] - g1*sdn2[50])/(g2 - g1)
+setplot const
+let vndn = sqrt(noise3.bdw*ac1.zint)
+let indiff = sqrt(2)*vndn/ac1.zdn0
+let inj[0] = indiff
+* --- latch 4's Q-QB port in reset (ac1: dec 20 from 1 kHz; index 80 is 10 MHz, 100 is 100 MHz,
+* 120 is 1 GHz)
+setplot ac1
+let yd = 1/(v(q4x) - v(qb4x))
+let cdv = imag(yd)/(2*pi*real(frequency))
+let cdr = cdv[100]
+let cdr10 = cdv[80]
+let cdr1g = cdv[120]
+setplot const
+let cdm = vector(3)
+let cdm[0] = ac1.cdr
+let cdm[1] = ac1.cdr10
+let cdm[2] = ac1.cdr1g
 * results kept in the constant plot
 setplot const
 let res = vector(6)
 let edge = 0
-save v(q4x) v(isl)
-* conditions: 0 SEL=4, 1 SEL=5, 2 SEL=12, 3 SEL=12 partner 0, 4 SEL=12 partner 1, 5 SEL=12 + in_na
+save v(q4x) v(qb4x) v(isl)
+* conditions: 0 SEL=4, 1 SEL=5, 2 SEL=12, 3 SEL=12 partner 0, 4 SEL=12 partner 1, 5 SEL=12 + in_d
 * Condition 2 (the reference) is bisected first over +-20 ps (15 steps, 1.2 fs); conditions 0, 1, 3
 * and 4 over the reference +-0.5 ps (9 steps, 2 fs), condition 5 over the reference +-20 ps (15 steps),
 * each after checking that its bracket's ends resolve opposite ways.
@@ -214,12 +297,138 @@ if edge > 0
   echo balance: a balance skew lies outside its bracket, no figures
   quit 1
 end
+* --- reset part: linear response of Q - QB at the reference (SEL = 12, noise off) balance skew
+alterparam s0 = 0
+alterparam s2 = 1
+alterparam s3 = 1
+alterparam nsk = 0
+alterparam iinj = 0
+alterparam ipul = 0
+let dsk = 0.2e-12
+let sref = res[2]*1e-12
+* kept in the constant plot: the read time and the three responses
+let tmv = 0
+let lin = vector(3)
+* run B (dsk below balance, Q resolves high) sets tm: its last rise of Q - QB through 50 mV
+let sb = sref - dsk
+alterparam skew = $&sb
+reset
+tran 10p 3.5n 0 20p
+let vdw = v(q4x) - v(qb4x)
+meas tran tm when vdw=0.05 rise=last
+let tmv = tm
+meas tran vbm find vdw at=$&tmv
+let lin[0] = vbm
+destroy all
+let sa = sref + dsk
+alterparam skew = $&sa
+reset
+tran 10p 3.5n 0 20p
+let vdw = v(q4x) - v(qb4x)
+meas tran vam find vdw at=$&tmv
+let lin[1] = vam
+destroy all
+alterparam skew = $&sref
+reset
+tran 10p 3.5n 0 20p
+let vdw = v(q4x) - v(qb4x)
+meas tran v0m find vdw at=$&tmv
+let lin[2] = v0m
+destroy all
+* volts of Q - QB at tm per second of skew (RN earlier resolves Q high)
+let gsk = (lin[0] - lin[1])/(2*dsk)
+let lin_even = abs(lin[0] + lin[1] - 2*lin[2])/abs(lin[0] - lin[1])
+* differential charge pulses, 4 uA for 2 ps (6 aC, about 0.2 ps at ss), at t0 + tp over the SN edge
+* (smaller pulses and skew steps leave the time grid's own scatter, ~10 fs, at ~20% of the signal)
+let qp = 6e-18
+let ip = 4e-6
+alterparam ipul = $&ip
+let tps = vector(9)
+let tps[0] = -20e-12
+let tps[1] = 0
+let tps[2] = 20e-12
+let tps[3] = 40e-12
+let tps[4] = 60e-12
+let tps[5] = 80e-12
+let tps[6] = 100e-12
+let tps[7] = 130e-12
+let tps[8] = 160e-12
+let wq = vector(9)
+let big = 0
+let j = 0
+while j < 9
+  let tpj = tps[j]
+  alterparam tp = $&tpj
+  reset
+  tran 10p 3.5n 0 20p
+  let vdw = v(q4x) - v(qb4x)
+  meas tran vpm find vdw at=$&tmv
+  let dvp = vpm - lin[2]
+  if abs(dvp) > 3*abs(lin[0] - lin[2])
+    let big = 1
+  end
+  let wq[j] = dvp/gsk/qp
+  destroy all
+  let j = j + 1
+end
+alterparam ipul = 0
+alterparam tp = 0
+* the largest weight, at the release; it must lie inside the scan
+let jm = 0
+let j = 1
+while j < 9
+  if wq[j] > wq[jm]
+    let jm = j
+  end
+  let j = j + 1
+end
+let kt = 1.380649e-23*(273.15+$temp)
+let cd_reset_ff = cdm[0]*1e15
+let cd10m_ff = cdm[1]*1e15
+let cd1g_ff = cdm[2]*1e15
+echo balance: reset-weight scan (tp ps after the SN edge's start, ps of skew per mV of Q - QB)
+let j = 0
+while j < 9
+  let tpp = tps[j]*1e12
+  let wmv = wq[j]*cdm[0]*1e-3*1e12
+  echo scan $&tpp $&wmv
+  let j = j + 1
+end
+if lin_even > 0.1
+  echo balance: Q - QB at tm is not linear in skew, no figures
+  quit 1
+end
+if big > 0
+  echo balance: a charge pulse moved Q - QB beyond the linear range, no figures
+  quit 1
+end
+if jm = 0
+  echo balance: the reset weight peaks at the scan's first point, no figures
+  quit 1
+end
+if jm = 8
+  echo balance: the reset weight peaks at the scan's last point, no figures
+  quit 1
+end
+if cdm[0] <= 0
+  echo balance: no differential capacitance in reset, no figures
+  quit 1
+end
+if abs(cdm[1]/cdm[0] - 1) > 0.1
+  echo balance: the Q-QB capacitance is not flat from 10 to 100 MHz, no figures
+  quit 1
+end
+let t_rel_ps = tps[jm]*1e12
+let reset_ps_per_mv = wq[jm]*cdm[0]*1e-3*1e12
+let ktcd_uv = sqrt(kt/cdm[0])*1e6
+let sigma_n_reset_ps = wq[jm]*sqrt(kt*cdm[0])*1e12
 let bal_sel_j_ps = res[0]
 let bal_sel_j1_ps = res[1]
 let bal_sel_far_ps = res[2]
 let bal_n0_ps = res[3]
 let bal_n1_ps = res[4]
-let sigma_n_ps = sqrt(2)*abs(res[5] - res[2])
+let sigma_n_eval_ps = sqrt(2)*abs(res[5] - res[2])
+let sigma_n_ps = sqrt(sigma_n_eval_ps^2 + sigma_n_reset_ps^2)
 let d1 = abs(res[0] - res[2])
 let d2 = abs(res[1] - res[2])
 let d3 = abs(res[0] - res[1])
@@ -233,9 +442,14 @@ end
 let neighbour_shift_ps = abs(res[4] - res[3])
 let sel_shift_sigma = sel_shift_ps/sigma_n_ps
 let neighbour_shift_sigma = neighbour_shift_ps/sigma_n_ps
-print bal_sel_j_ps bal_sel_j1_ps bal_sel_far_ps bal_n0_ps bal_n1_ps sigma_n_ps
+print bal_sel_j_ps bal_sel_j1_ps bal_sel_far_ps bal_n0_ps bal_n1_ps
+print sigma_n_eval_ps sigma_n_reset_ps sigma_n_ps
+print cd_reset_ff cd10m_ff cd1g_ff ktcd_uv reset_ps_per_mv t_rel_ps lin_even
 print sel_shift_ps neighbour_shift_ps sel_shift_sigma neighbour_shift_sigma
-let in_na = inj[0]*1e9
-print in_na
+let in_na = inj[1]*1e9
+let in_d_na = inj[0]*1e9
+* the evaluate part with the joined node's in_na instead, scaled (the shift is linear in the current)
+let sigma_n_eval_joined_ps = sigma_n_eval_ps*inj[1]/inj[0]
+print in_na in_d_na sigma_n_eval_joined_ps
 .endc
 .end

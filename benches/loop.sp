@@ -48,7 +48,7 @@ xgm  pg   gmg  gs   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 xrs  gs   VSS  VSS rhigh w=0.5u l=10u m=1
 xpdi pg   pg   VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xpas VISL pg   VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=40 m=1
-xcl  VISL VSS  cap_cmim w=100u l=100u m=11
+xcl  VISL VSS  cap_cmim w=100u l=100u m=14
 .ends reg_tian
 
 * --- rails, reference and bias, each through a source resistance ---

@@ -1,6 +1,7 @@
-Ridge macro: 40 clocks at 2.5 MHz, island code 0, seeded per-cycle latch noise
+Ridge macro: 40 clocks at 2.5 MHz, island code 0 (code 7 on mismatch sample 2), seeded per-cycle latch noise
 * Whole macro on transistors (regulator, 128-latch core, shifters, flip-flops) from initial
-* conditions with CLK low. Each cycle: a new noise value into every latch, a new observe address, one evaluate
+* conditions with CLK low, and 20 us without the clock before its first edge, so that the island
+* has settled at its code (Ridge design review, R13). Each cycle: a new noise value into every latch, a new observe address, one evaluate
 * and one falling edge that registers RND and OBS. The parity arithmetic is done afterwards by
 * ridge.macro_check on the file written here (macro_waves.txt): bit_errors, toggles, obs_errors,
 * seconds_per_clock. This deck prints the island voltage before each rising edge (visl_rise_K), the
@@ -23,7 +24,7 @@ Ridge macro: 40 clocks at 2.5 MHz, island code 0, seeded per-cycle latch noise
 .include circuit/ridge_lshift.spice
 .include circuit/ridge_top.spice
 
-* --- rails and references (the island starts at its DC point: no settling run)
+* --- rails and references
 vvdda vdda 0 {vdda}
 vvdd vdd 0 {vdd}
 vvref vref_s 0 0.6
@@ -31,10 +32,14 @@ rvref vref_s vref 10k          ; source impedance of the off-chip reference
 iibias ibias 0 2u              ; the bench draws 2 uA out of the IBIAS diode
 
 * --- clock: 2.5 MHz, 50% duty, CLK high = evaluate, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 200n 100p 100p 199.9n 400n)
+vclk clk_s 0 pulse(0 {vdd} {t_first} 100p 100p 199.9n 400n)   ; t_first: benches/inc/macro_pace.inc
 rclk clk_s clk 50
 
-* --- island code 0: static TRIM levels through 1 kohm
+* --- island code 0: static TRIM levels through 1 kohm. Mismatch sample 2 (seed 2) runs at code 7,
+* the code that the trim is expected to choose on most dies (Ridge design review, R13): the .control
+* part sets the three TRIM sources to VDD before the run; the island then rises from its initial
+* value (code 0's) to code 7 during the pre-roll.
+.csparam vdd_cs = {vdd}
 vtrim0 trim0_s 0 0
 rtrim0 trim0_s trim0 1k
 vtrim1 trim1_s 0 0
@@ -61,17 +66,27 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 * KLU: the sparse default takes several times longer on the ~6,000 transistors of the macro
 .options klu
 * --- start from initial conditions (Ridge architecture, Benches: "heavy runs start from .ic").
-* The DC point of the whole macro does not converge (design notes: whole-macro operating point), so
-* the island and the regulator's internal nodes start at the regulator's own operating point (its
-* DC point at tt, with the VDDA-related nodes following {vdda}) and every other node at 0 V. The
-* core charges from the island in the first tens of ns, well before the first clock edge at 200 ns;
-* the regulator then holds the island at its own value for the corner.
-.param visl_ic = {0.9485 + 0*0.0356}
+* The DC point of the whole macro does not converge (design notes: whole-macro operating point; at
+* ss with mismatch it still fails, by gmin and source stepping, from the regulator's operating point
+* as .ic or as .nodeset), so the island and the regulator's internal nodes start at the regulator's
+* own operating point (its DC point at tt, island at code 0's voltage, the VDDA-related nodes
+* following {vdda}) and every other node at 0 V (uic). The core charges from the island at once and
+* the OTA slews; the clock-free pre-roll lets the island settle before the first edge, which the
+* deck prints (visl_rise_0; design notes: island above its code at the first edges).
+.param visl_ic = 0.9485
 .include benches/inc/reg_ic.inc
 .control
 * looser relative tolerance: the figures here are logic levels and averages, and it halves the
 * run time (design notes: run time of the whole macro)
 option reltol=1e-3
+if $rndseed = 2
+  alter vtrim0 dc = $&vdd_cs
+  alter vtrim1 dc = $&vdd_cs
+  alter vtrim2 dc = $&vdd_cs
+  echo code = 7
+else
+  echo code = 0
+end
 shell touch macro_t0.txt
 run
 shell touch macro_t1.txt

@@ -1,6 +1,7 @@
 Ridge power: 2 clocks settling + 8 measured at 2.5 MHz, island code 7
-* Whole macro on transistors from initial conditions with CLK low, highest island code. Power is the
-* average over 8 whole periods of the current from both rails times their voltage; the VDDA and
+* Whole macro on transistors from initial conditions with CLK low, highest island code, and 20 us
+* without the clock before its first edge, so that the island has settled at its code (Ridge design
+* review, R13; as in macro.sp). Power is the average over 8 whole periods of the current from both rails times their voltage; the VDDA and
 * VDD currents are printed beside it. The island current itself (the pass device's drain current)
 * is not printed yet: it needs a device probe inside the regulator. The pacing is in
 * benches/inc/power_pace.inc, written by benches/gen/make_macro_inc.py (make benches).
@@ -28,7 +29,7 @@ rvref vref_s vref 10k          ; source impedance of the off-chip reference
 iibias ibias 0 2u              ; the bench draws 2 uA out of the IBIAS diode
 
 * --- clock: 2.5 MHz, 50% duty, CLK high = evaluate, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 200n 100p 100p 199.9n 400n)
+vclk clk_s 0 pulse(0 {vdd} {t_first} 100p 100p 199.9n 400n)   ; t_first: benches/inc/power_pace.inc
 rclk clk_s clk 50
 
 * --- island code 7: static TRIM levels through 1 kohm
@@ -66,13 +67,13 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 .save v(xdut.visl) i(vvdda) i(vvdd) v(vdda) v(vdd)
 * KLU: the sparse default takes several times longer on the ~6,000 transistors of the macro
 .options klu
-* --- start from initial conditions (Ridge architecture, Benches: "heavy runs start from .ic").
-* The DC point of the whole macro does not converge (design notes: whole-macro operating point), so
-* the island and the regulator's internal nodes start at the regulator's own operating point (its
-* DC point at tt, with the VDDA-related nodes following {vdda}) and every other node at 0 V. The
-* core charges from the island in the first tens of ns, well before the first clock edge at 200 ns;
-* the regulator then holds the island at its own value for the corner.
-.param visl_ic = {0.9485 + 7*0.0356}
+* --- start from initial conditions, as in macro.sp (the whole macro's DC point does not converge:
+* design notes, whole-macro operating point): the regulator's slow nodes at its own operating point
+* with the island at code 0's voltage, every other node at 0 V (uic). The island rises to code 7
+* during the pre-roll; started at code 7's voltage it overshot by 120 mV at ss, as the core charged
+* from it at t = 0 and the OTA slewed, and came back only at the divider's current (design notes:
+* island above its code at the first edges).
+.param visl_ic = 0.9485
 .include benches/inc/reg_ic.inc
 .control
 * looser relative tolerance: the figures here are logic levels and averages, and it halves the
@@ -82,14 +83,17 @@ run
 * a run that the solver stopped early prints no figure, so the row cannot be met by averages over
 * a stub (a stopped run once printed power_uw = -0: design notes, a 40-clock run does not finish in 90 minutes)
 let tend = time[length(time)-1]
-if tend < 4e-06
+* the measured window: 8 whole periods from 600 ns after the first rising edge
+let tm0 = t_first_cs + 6e-7
+let tm1 = t_first_cs + 3.8e-6
+if tend < tm1
   echo "power: the run ended at $&tend s, before the end of its measured window; no figure"
 else
-  meas tran idda avg i(vvdda) from=8e-07 to=4e-06
-  meas tran iddc avg i(vvdd) from=8e-07 to=4e-06
-  meas tran vda avg v(vdda) from=8e-07 to=4e-06
-  meas tran vdc avg v(vdd) from=8e-07 to=4e-06
-  meas tran visl_avg avg v(xdut.visl) from=8e-07 to=4e-06
+  meas tran idda avg i(vvdda) from=$&tm0 to=$&tm1
+  meas tran iddc avg i(vvdd) from=$&tm0 to=$&tm1
+  meas tran vda avg v(vdda) from=$&tm0 to=$&tm1
+  meas tran vdc avg v(vdd) from=$&tm0 to=$&tm1
+  meas tran visl_avg avg v(xdut.visl) from=$&tm0 to=$&tm1
   let vdda_ua = -idda*1e6
   let vdd_ua = -iddc*1e6
   let power_uw = (-idda*vda - iddc*vdc)*1e6

@@ -16,8 +16,8 @@
 *   6 TRIM 0 -> 7 while clocked
 *   7 TRIM 7 -> 0 while clocked
 *   8 TRIM 7 -> 0 with the clock stopped: only the divider (1.5 uA at 1.2 V) pulls the island down
-* Island load. The core at rest is stood in for by its capacitance (cload, an estimate of the banks'
-* MOS decoupling) until the core itself is run here; its leakage is left out, which is the slow case
+* Island load. The core at rest is stood in for by its capacitance (cload: the banks' MOS
+* decoupling, 8 x 6.8 pF in ridge_bank; the latches' own node capacitance is left out) until the core itself is run here; its leakage is left out, which is the slow case
 * for the 7 -> 0 steps. While clocked, a bench load reproduces the core's charge per clock edge at
 * 2.5 MHz: 4.5 pC on the rising edge and 3.5 pC on the falling one at 1.2 V (about 8 pC a cycle,
 * Ridge architecture, Design decisions: Edge charge and droop), scaled with VISL as the charge of
@@ -33,7 +33,7 @@
 * --- case parameters (defaults: case 1) ---
 .param ta=1u tramp=10u tb=0 tv=0 vref0=0.6 td=0 tdl=1 vdd0=1
 .param ttrim=1 k0=7 k1=7 gr=0 gf=0
-.param cload=100p
+.param cload=54p
 
 * --- analog rail: ramp from ta over tramp, 1 Ohm of source and wiring resistance ---
 vdda vdda_s 0 pwl(0 0 {ta} 0 {ta+tramp} {vdda})

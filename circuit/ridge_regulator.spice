@@ -36,5 +36,5 @@ xrs  gs   VSS  VSS rhigh w=0.5u l=10u m=1                  ; Rs 33 kOhm: caps th
 xpdi pg   pg   VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1  ; mirror diode, one unit; short so the pg node (41 gates) keeps its pole >= 5x UGB
 xpas VISL pg   VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=40 m=1 ; pass device, 40 units (K = 40): 1 uA of Gm branch at 40 uA of island, half the first cut's
 * --- island capacitance (review F13: >= 150 pF in all, with the banks' MOS decoupling)
-xcl  VISL VSS  cap_cmim w=100u l=100u m=11                ; 11 x 15 pF = 165 pF typical, 148 pF at bcs; lies over the regulator and array
+xcl  VISL VSS  cap_cmim w=100u l=100u m=14                ; 14 x 15 pF = 210 pF typical, 189 pF at bcs (m = 11 drooped 36.6 mV at ff, code 7, R13); lies over the regulator and array
 .ends ridge_regulator

@@ -3,10 +3,11 @@
 
     python3 layout/ridge_array16.py [--out build/layout/ridge_array16.gds] [--set cross_n_w=1.2 ...]
 
-Drawn with klayout.db alone: every device is drawn from rectangles here (the kit's PCell geometry:
-0.30 um contact regions, 0.16 um contacts, dog-bone regions under 0.30 um of width), so the script
-needs neither the kit's PCell library nor a second GDS package, and the two NANDs of a latch are
-exact mirror images by construction (the right half is the left half reflected).
+Drawn with gdstk (Ridge design review, R15; KLayout stays for DRC, LVS and the PNG): every device
+is drawn from rectangles here (the kit's PCell geometry: 0.30 um contact regions, 0.16 um contacts,
+dog-bone regions under 0.30 um of width), so the script needs neither the kit's PCell library nor
+KLayout, and the two NANDs of a latch are exact mirror images by construction (the right half is
+the left half reflected). Coordinates are in um on a 1 nm database unit.
 
 Floorplan of one unit (one latch with its two taps), mirror-symmetric about its centre line:
   bottom  VSS rail (Metal1) over a substrate tie strip
@@ -21,21 +22,22 @@ vias. The array is 18 units in a row: an edge dummy (SN = RN = VSS), units 0-15,
 Ports are labelled on Metal1 in the top cell: SNi, RNi on the clock gate contacts, QXi/BXi on the
 T1 outputs, QOi/BOi on the T2 outputs, VISL and VSS on the rails.
 
-Sizes come from SIZES below (the values of circuit/ridge_latch.spice at mx = 4 and of
+Sizes come from SIZES below (the values of circuit/ridge_latch.spice at mx = 8, mc = 4 and of
 circuit/ridge_tap.spice); --set NAME=VALUE changes one (um) for a tau attempt, with the circuit
 files changed to the same values.
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 
-import klayout.db as db
+import gdstk
 
-# Device sizes (um): width, length. Keep equal to circuit/ridge_latch.spice (mx = 4) and
+# Device sizes (um): width, length. Keep equal to circuit/ridge_latch.spice (mx = 8, mc = 4) and
 # circuit/ridge_tap.spice, which LVS compares against the drawing.
 SIZES = {
-    "cross_n_w": 1.2, "cross_n_l": 0.4,     # XMNXA/XMNXB
-    "cross_p_w": 1.8, "cross_p_l": 0.13,    # XMPXA/XMPXB
+    "cross_n_w": 2.4, "cross_n_l": 0.4,     # XMNXA/XMNXB
+    "cross_p_w": 3.6, "cross_p_l": 0.13,    # XMPXA/XMPXB
     "clock_n_w": 2.4, "clock_n_l": 0.13,    # XMNCA/XMNCB
     "clock_p_w": 0.15, "clock_p_l": 0.13,   # XMPCA/XMPCB
     "tap_n_w": 0.15, "tap_n_l": 0.13,       # XMN1/XMN2 of ridge_tap
@@ -60,11 +62,10 @@ LIFT = 0.5          # extra channel height: keeps QB's Metal2 track (below the g
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
-        self.layout = cell.layout()
 
     def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.cell.add(gdstk.rectangle((min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2)),
+                                      layer=layer[0], datatype=layer[1]))
 
     def cont(self, x, y, layer=CONT, size=0.16):
         x, y = round(x * 200) / 200, round(y * 200) / 200      # centres on the 5 nm grid
@@ -77,7 +78,8 @@ class Drawing:
         self.box(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
     def label(self, text, x, y):
-        self.cell.shapes(self.layout.layer(*M1_LABEL)).insert(db.DText(text, x, y))
+        # anchored south-west: the text starts at its point, as KLayout shows a text without presentation
+        self.cell.add(gdstk.Label(text, (x, y), anchor="sw", layer=M1_LABEL[0], texttype=M1_LABEL[1]))
 
 
 def mos(d, gc, y0, w, l, top_aligned=False):
@@ -192,13 +194,14 @@ def half(d, s, g):
             "clock_src": dev["clockn"]["xr"]}
 
 
-def unit_cell(layout, s, g):
+def unit_cell(lib, s, g):
     """One latch unit with its two taps; returns the cell and the port places (unit coordinates)."""
-    cell = layout.create_cell("ridge_unit")
-    left = layout.create_cell("ridge_unit_half")
+    cell = lib.new_cell("ridge_unit")
+    left = lib.new_cell("ridge_unit_half")
     h = half(Drawing(left), s, g)
-    cell.insert(db.DCellInstArray(left.cell_index(), db.DTrans()))
-    cell.insert(db.DCellInstArray(left.cell_index(), db.DTrans(db.DTrans.M90)))   # NAND B: the mirror image
+    cell.add(gdstk.Reference(left))
+    # NAND B: the mirror image about x = 0 (reflected across the x axis, then turned by 180 degrees)
+    cell.add(gdstk.Reference(left, rotation=math.pi, x_reflection=True))
     d = Drawing(cell)
     # cross-coupling: Q on the upper Metal2 track to NAND B's gate, QB on the lower one to NAND A's;
     # each descends (or rises) 0.5 um of Metal1 to the gate contact row, so both routes are equal
@@ -214,15 +217,14 @@ def unit_cell(layout, s, g):
 
 def array(s, out):
     g = geometry(s)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ridge_array16")
-    unit, h = unit_cell(layout, s, g)
+    lib = gdstk.Library("LIB", unit=1e-6, precision=1e-9)
+    top = lib.new_cell("ridge_array16")
+    unit, h = unit_cell(lib, s, g)
     d = Drawing(top)
     pitch = 2 * g["hw"]
     n = UNITS + 2
     for k in range(n):
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(g["hw"] + k * pitch, 0))))
+        top.add(gdstk.Reference(unit, (g["hw"] + k * pitch, 0)))
     width = n * pitch
     # rails, ties and wells over the whole row
     d.box(METAL1, 0, 0, width, RAIL)
@@ -257,7 +259,7 @@ def array(s, out):
     d.label("VSS", width / 2, RAIL / 2)
     d.label("VISL", width / 2, yv + RAIL / 2)
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    lib.write_gds(str(out))
     print(f"ridge_array16: {width:.2f} x {g['height']:.2f} um, unit pitch {pitch:.2f} um -> {out}")
 
 

@@ -56,9 +56,16 @@ def test_parity_pacing_covers_each_edge_inside_the_run():
     n = len(gen.parity_steps())
     ts = gen.parity_pace_times(n)
     assert all(b > a for a, b in zip(ts, ts[1:]))
-    assert ts[-1] < gen.FIRST_RISE + (n - 1) * gen.PERIOD + gen.HALF + 60
-    rises = [gen.FIRST_RISE + k * gen.PERIOD for k in range(n)]
+    assert ts[-1] < gen.PARITY_FIRST_RISE + (n - 1) * gen.PERIOD + gen.HALF + 60
+    rises = [gen.PARITY_FIRST_RISE + k * gen.PERIOD for k in range(n)]
     edges = rises + [e + gen.HALF for e in rises]
     # every breakpoint lies in the 10 ns after a CLK edge, and every edge of the run has them
     assert all(any(e < t < e + 10 for e in edges) for t in ts)
     assert all(any(e < t < e + 10 for t in ts) for e in edges)
+
+
+def test_pre_roll_keeps_the_phase_of_the_periodic_sources():
+    # a whole number of periods before the first edge, and each new noise value 100 ns into a reset half
+    assert gen.PRE_ROLL % gen.PERIOD == 0
+    assert gen.NOISE_DELAY == gen.SEL_STEP
+    assert (gen.FIRST_RISE - gen.HALF + gen.SEL_STEP - gen.NOISE_DELAY) % gen.PERIOD == 0

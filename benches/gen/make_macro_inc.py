@@ -32,11 +32,23 @@ SCRIPT = "benches/gen/make_macro_inc.py"
 
 BANKS, PER_BANK = 8, 16
 PERIOD = 400.0          # ns, 2.5 MHz
-FIRST_RISE = 200.0      # ns, first rising CLK edge
+# The regulated decks (macro, power) start from initial conditions (benches/inc/reg_ic.inc, uic):
+# the regulator's slow nodes at its tt operating point with the island at code 0's voltage, every
+# other node at 0 V. The island then overshoots (the core charges from it at t = 0 and the OTA
+# slews: 1.04 V at ss, code 0, 280 ns in) and only the divider's current and the core's leakage
+# pull it back, so the clock waits a clock-free pre-roll: after 20 us the island is within 4 mV of
+# the regulator's DC point at ss, code 0 (0.9637 V against 0.9595 V) and within 3.4 mV at ss,
+# code 7, approached from below (1.2135 V against 1.2101 V; design notes: island above its code at
+# the first edges). The pre-roll is a whole number of periods, so that every periodic source keeps
+# its phase to the clock.
+PRE_ROLL = 20000.0      # ns, clock-free time before the first edge
+FIRST_RISE = 200.0 + PRE_ROLL   # ns, first rising CLK edge of the regulated decks
+PARITY_FIRST_RISE = 200.0       # ns, first rising CLK edge of the parity bench (a bench island)
 HALF = PERIOD / 2
 SEL_STEP = 100.0        # ns into the reset half at which the address changes
 SEL_EDGE = 0.2          # ns, select edge
-NOISE_SIGMA = "200n"    # A, see the comment written into macro_noise.inc
+NOISE_SIGMA = "171n"    # A, see the comment written into macro_noise.inc
+NOISE_DELAY = (FIRST_RISE - HALF + SEL_STEP) % PERIOD   # ns: each new value 100 ns into a reset half
 
 # --- integration pacing, in ns from the CLK edge. The source is CLK, but what switches follows the
 # island clock, which reaches the latches (bank clock buffer output) 1.1-1.2 ns after CLK at tt and
@@ -56,8 +68,11 @@ NOISE_SIGMA = "200n"    # A, see the comment written into macro_noise.inc
 # design notes: a 40-clock run does not finish in 90 minutes).
 PACE_STEP = 0.16        # ns: regeneration; steps <= ~65 ps against tau ~50-140 ps over the corners
 TAIL_STEP = 0.34        # ns: the logic that follows the regeneration; steps <= ~0.14 ns
-RESET_STEP = 0.43       # ns: the reset and what follows it; steps <= ~0.17 ns (a 0.4 ns step across
-                        # the observe shifter's flip stopped Newton once)
+RESET_STEP = 0.2        # ns: the reset and what follows it; steps <= ~0.08 ns. A 0.4 ns step across
+                        # the observe shifter's flip stopped Newton once; with 0.43 ns spacing the
+                        # code-7 run (ss, mismatch sample 2, latch at mx = 8) stopped 2 ns after the
+                        # ninth falling edge ("timestep too small", node ibias), and with 0.2 ns it
+                        # ran through (design notes: code 7 stopped after a falling edge)
 RISE_WINDOWS = ((0.9, 3.78, PACE_STEP), (4.1, 7.5, TAIL_STEP))
 FALL_WINDOWS = ((0.9, 9.5, RESET_STEP),)
 # Longest step outside the windows: the island's recovery between edges and the select changes
@@ -128,6 +143,11 @@ def pace_lines(clocks, stop, rise=RISE_WINDOWS, fall=FALL_WINDOWS, tmax=TMAX):
     lines.append("rpace pace 0 1meg")
     lines.append(f"* the run ends {stop - (FIRST_RISE + (clocks - 1) * PERIOD + HALF):.0f} ns after the last falling edge, "
                  "before the next rising edge, which is not paced")
+    lines.append(f"* the first rising CLK edge, after {PRE_ROLL / 1000:.0f} us of clock-free pre-roll (the deck's clock source and")
+    lines.append("* its .control part read these)")
+    lines.append(f".param t_first={FIRST_RISE:.0f}n")
+    lines.append(f".csparam t_first_cs={FIRST_RISE * 1e-9:g}")
+    lines.append("* from initial conditions (benches/inc/reg_ic.inc)")
     lines.append(f".tran 1n {stop:.0f}n 0 {tmax}n uic")
     return lines
 
@@ -137,14 +157,17 @@ def noise_lines():
     lines += [
         "* One seeded gaussian current into each latch's Q node, a new value each cycle, stepping 100 ns",
         f"* into the reset half. Sigma {NOISE_SIGMA}A is an estimate, not a measurement of noise in transient (ngspice",
-        "* devices are silent there): the noise bench's in_na at tt, the white noise of one NAND at its",
-        "* threshold over the regeneration bandwidth (884 uV) times its conductance there (225 uS). The same",
-        "* value is used at every corner (noise bench: 76 nA at ss, 341 nA at ff).",
+        "* devices are silent there): the noise bench's in_d_na at tt, the per-node white current of the",
+        "* latch's differential (regenerating) mode, Q and QB untied. The joined node's figure (Q tied to",
+        "* QB: 200 nA at tt with the latch at mx = 4), used before, shorts the Q-QB coupling and overstates",
+        "* the noise 1.7x in sigma",
+        "* (Ridge design review, R11; design notes). The latch at mx = 8, mc = 4; the same value is used at",
+        "* every corner (noise bench: 71.6 nA at ss, 279.6 nA at ff).",
     ]
     for b in range(BANKS):
         for i in range(PER_BANK):
             lines.append(f"in{b}_{i} 0 xdut.xcore.xb{b}.xa.q{i} dc 0 "
-                         f"trrandom(2 {PERIOD:.0f}n {SEL_STEP:.0f}n {NOISE_SIGMA} 0)")
+                         f"trrandom(2 {PERIOD:.0f}n {NOISE_DELAY:.0f}n {NOISE_SIGMA} 0)")
     return lines
 
 
@@ -193,12 +216,20 @@ def save_lines():
     return lines
 
 
-def meas_lines(clocks):
+def meas_lines(clocks, stop):
     """The .control part that depends on the number of clocks and on the 128 latches."""
     lines = header("measurements and the record for ridge.macro_check (.control lines)")
     first = FIRST_RISE * 1e-9
     lines += [
-        "* island voltage just before each rising edge and its lowest point in the 30 ns after it",
+        "* the island figures only from a run that reached its end: a run that the solver stopped early",
+        "* prints none, so island_droop cannot be met on a stub (its record still goes to",
+        "* ridge.macro_check, which fails the function rows on the missing clocks)",
+        "let tend = time[length(time)-1]",
+        f"if tend < {(stop - 1) * 1e-9:g}",
+        "  echo \"macro: the run ended at $&tend s, before its end; no island figure\"",
+        "else",
+        "* island voltage just before each rising edge (the first: the island at its code, from the DC",
+        "* point with the clock low) and its lowest point in the 30 ns after it",
         "let k = 0",
         "let vmin = 10",
         "let droop = 0",
@@ -235,6 +266,7 @@ def meas_lines(clocks):
         f"meas tran visl_avg avg v(xdut.visl) from={t0:.0f}n to={t1:.0f}n",
         "let visl_mean_mv = visl_avg*1e3",
         "print visl_mean_mv",
+        "end",
         "* latch differential and logic levels on a 10 ns grid for the post-processing",
         "linearize",
         "set wr_singlescale",
@@ -257,7 +289,7 @@ def macro_files(clocks):
         "macro_noise.inc": noise_lines(),
         "macro_sel.inc": sel_lines(clocks),
         "macro_save.inc": save_lines(),
-        "macro_meas.inc": meas_lines(clocks),
+        "macro_meas.inc": meas_lines(clocks, stop),
     }
 
 
@@ -333,7 +365,7 @@ def parity_force_lines():
                 if level is None:
                     items.append(f"0 {v}")
                 elif v != level:
-                    t = FIRST_RISE + k * PERIOD - HALF + SEL_STEP
+                    t = PARITY_FIRST_RISE + k * PERIOD - HALF + SEL_STEP
                     items += [f"{t:.0f}n {level}", f"{t + SEL_EDGE:.1f}n {v}"]
                 level = v
             items[-1] += ")"
@@ -361,7 +393,7 @@ def parity_meas_lines():
         "let prnd = -1",
         "let k = 0",
         f"while k < {n}",
-        f"  let tf = {FIRST_RISE * 1e-9 + HALF * 1e-9:g} + k*{PERIOD * 1e-9:g}",
+        f"  let tf = {PARITY_FIRST_RISE * 1e-9 + HALF * 1e-9:g} + k*{PERIOD * 1e-9:g}",
         "  let tp = tf - 10e-9",
         "  let tr = tf + 50e-9",
         "  meas tran vpar find v(par) at=$&tp",
@@ -402,8 +434,8 @@ def parity_pace_times(clocks):
     after each falling one."""
     ts = []
     for k in range(clocks):
-        for edge, (a, b, step) in ((FIRST_RISE + k * PERIOD, PARITY_RISE),
-                                   (FIRST_RISE + k * PERIOD + HALF, PARITY_FALL)):
+        for edge, (a, b, step) in ((PARITY_FIRST_RISE + k * PERIOD, PARITY_RISE),
+                                   (PARITY_FIRST_RISE + k * PERIOD + HALF, PARITY_FALL)):
             n = int(round((b - a) / step))
             ts += [round(edge + a + i * step, 6) for i in range(n + 1)]
     return ts
@@ -411,7 +443,7 @@ def parity_pace_times(clocks):
 
 def parity_files():
     meas, n = parity_meas_lines()
-    stop = FIRST_RISE + (n - 1) * PERIOD + HALF + 60     # 60 ns after the last falling edge
+    stop = PARITY_FIRST_RISE + (n - 1) * PERIOD + HALF + 60     # 60 ns after the last falling edge
     items = ["0 0"] + [f"{fmt_ns(t)} 0" for t in parity_pace_times(n)]
     lines = header("integration pacing and run length of the parity bench")
     says = [f"every {st * 1000:.0f} ps from {a} to {b} ns" for a, b, st in (PARITY_RISE, PARITY_FALL)]

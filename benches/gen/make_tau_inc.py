@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the machine-typed part of the tau bench (benches/tau.sp) into benches/inc/tau_banks.inc.
+"""Writes the machine-typed part of the eight-bank tau deck (benches/recorded/tau8.sp, a recorded
+cross-check outside CI) into benches/inc/tau_banks.inc.
 The deck itself is hand-written and .includes it.
 
     python3 benches/gen/make_tau_inc.py           write the committed include
@@ -9,7 +10,8 @@ What is generated, and why:
   banks    eight test banks, each ridge_bank rebuilt from its inner levels (ridge_bank_ckbuf,
            ridge_array16, ridge_bank_trees) with the bank's MOS decoupling, all on the top tree
            net CKT. In bank b, unit 5 (interior, away from the edge dummies) takes SN from the
-           bench's test clock and RN from its own source, SKEWS_PS[b] later; the other 15 units
+           bench's test clock and RN from its own source, s0 + DS_PS[b] later (s0: the unit's
+           balance skew, a parameter of the deck, from the one-bank bench); the other 15 units
            take the bank clock net. One test latch a bank, so that no test latch sits in another's
            XOR pair or bank: what differs between the banks is the skew alone.
   noise    the other 15 units of every bank take a seeded gaussian current into Q, a new value a
@@ -37,7 +39,8 @@ FIRST_RISE = 200.0      # ns: the deck starts from initial conditions (uic); the
                         # from the island and the island recovers before the first edge
 PERIOD = 400.0          # ns, 2.5 MHz
 TEST_UNIT = 5
-SKEWS_PS = (0.5, 1, 2, 3, 5, 7, 10, 50)   # RN after SN, one a bank
+DS_PS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 1, 10)   # RN after SN less s0, one a bank: the plateau
+                                                  # (R9), then two skews off it
 PACE_STEP = 0.08        # ns, earlier edges: the other latches' regeneration and reset
 PACE_WINDOW = 3.0       # ns after each edge
 TEST_STEP = 0.01        # ns at the test edge: tau is about 100 ps
@@ -73,9 +76,9 @@ def bank_lines(b):
     taps = {k: [f"{k}{b}_{i}" for i in range(16)] for k in ("qx", "qo", "bx", "bo")}
     taps["qx"][TEST_UNIT] = f"tq{b}"
     nets = sn + rn + taps["qx"] + taps["qo"] + taps["bx"] + taps["bo"]
-    out = [f"* bank {b}: unit {TEST_UNIT} RN {SKEWS_PS[b]} ps after SN",
+    out = [f"* bank {b}: unit {TEST_UNIT} RN s0 + {DS_PS[b]:g} ps after SN",
            f"xck{b} ckt ckl{b} isl 0 ridge_bank_ckbuf",
-           f"vrn{b} rn{b}_s 0 pulse(0 {{visl}} {{t0+{SKEWS_PS[b]}p}} {{tedge}} {{tedge}} "
+           f"vrn{b} rn{b}_s 0 pulse(0 {{visl}} {{t0+s0+{DS_PS[b]:g}p}} {{tedge}} {{tedge}} "
            f"{{200n-tedge}} 400n)",
            f"rsn{b} sn_s sn{b} 100",
            f"rrn{b} rn{b}_s rn{b} 100"]
@@ -83,7 +86,7 @@ def bank_lines(b):
     trees = taps["qx"] + taps["qo"] + taps["bx"] + taps["bo"]
     out += wrap(f"xt{b}", trees + [f"par{b}", f"obs{b}", "0", "isl", "0", "isl", "0", "isl", "0",
                                    "isl", "isl", "0", "ridge_bank_trees"])
-    out.append(f"xmdec{b} 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=40")
+    out.append(f"xmdec{b} 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=80")
     for i in range(16):
         if i != TEST_UNIT:
             out.append(f"gn{b}_{i} 0 xa{b}.q{i} nz{i} 0 1u")
@@ -99,13 +102,16 @@ def noise_lines():
 
 
 def text():
-    lines = header("the tau bench's eight test banks, their neighbours' noise and the pacing")
+    lines = header("the eight-bank tau deck's test banks, their neighbours' noise and the pacing")
     lines += [f"* {NCLK} clocks from {FIRST_RISE:g} ns, period {PERIOD:g} ns; test edge at "
               f"{FIRST_RISE + (NCLK - 1) * PERIOD:g} ns. Test latch: unit {TEST_UNIT} of each bank, "
-              f"RN after SN by " + ", ".join(f"{s:g}" for s in SKEWS_PS) + " ps in banks 0-7.",
+              f"RN after SN by s0 + " + ", ".join(f"{s:g}" for s in DS_PS) + " ps in banks 0-7.",
               f".csparam nclk={NCLK}"]
+    tstop = FIRST_RISE + (NCLK - 1) * PERIOD + TEST_WINDOW[1] + 0.1
+    lines += ["* the whole run, started by `run` in .control (trrandom is zero under `tran` there)",
+              f".tran 1n {tstop:g}n 0 5n"]
     lines += noise_lines()
-    for b in range(len(SKEWS_PS)):
+    for b in range(len(DS_PS)):
         lines += bank_lines(b)
     lines += pace_lines()
     return "\n".join(lines) + "\n"

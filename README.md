@@ -39,48 +39,53 @@ Locked rows of the specification (Ridge specification, Figures) and the project'
 guard the findings of the design reviews (`docs/review.md`). **extracted**: the run simulated the
 drawn `ridge_array16` (8 of them in the core) through its capacitance-only extraction, which every
 deck that instantiates the array does since the array is drawn; **schematic**: no drawn part is in
-that bench. The regulator, trees and shifters are schematic everywhere. Unless the row says
-otherwise (rows naming 1ad5780 come from the `.ci/run` of that commit, which ended SIGNOFF FAIL
-on the power bench's stopped sample, since mended), each figure is from the `.ci/run` of commit ad24ea4 on a clean clone (8 cores,
-2026-12-25; its `signoff run signoff/ridge.toml` ended SIGNOFF FAIL only because function_typical
-was not yet listed as open: the benches and rows are those of this tree, less the three guard rows
-since moved to `make guards`, whose figures below come from that same run). CI runs the whole
-sign-off again on every landing and prints its own figures.
+that bench. The regulator, trees and shifters are schematic everywhere. Rows labelled "signoff
+sim" were run by `signoff sim signoff/ridge.toml BENCH` on this tree (latch at mx = 8, mc = 4,
+island capacitance of 14 cap_cmim plates and bank decoupling m = 80), one bench at a time; rows
+labelled with a commit come from an earlier `.ci/run`, whose tree differed (the latch at mx = 4,
+the smaller island). CI runs the whole sign-off again on every landing and prints its own figures.
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 on both samples (39 checked cycles each) | extracted; tt, 2 samples, `.ci/run` of 1ad5780 | met |
-| function_corners | bit_errors = 0 | 0 in all six runs | extracted; tt, ss, ff × 2 samples, `.ci/run` of 1ad5780 | met |
-| tau | ≤ 150 ps | 164.6 ps at -20 C (small-signal slope over 1-10 ps after six clocks of all eight banks from the DC point, island 0.9565 V at the test edge); 107.2 ps at 85 C | extracted; ss, code 0; -20 C: signoff sim and the `.ci/run` of 1ad5780 (both 164.6 ps); 85 C: signoff sim only (in that CI run it stopped at the bench's then 50 minutes) | not met at -20 C (pending; no lever tried on the extracted array yet) |
-| psrr | ≥ 26 dB | 37.14 dB (tt 37.96, ss 37.31, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz | met |
-| phase_margin | ≥ 45 deg | 69.2 deg (tt 71.8, ss 69.2, ff 75.1) | extracted; codes 0/7, both load ends | met |
-| startup_peak | ≤ 1.32 V | 1.2546 V (tt 1.2546, ss 1.2491, ff 1.2518) | schematic; every start-up order and trim step | met |
-| startup_settle | ≤ 100 us | 78.4 us (tt 54.8, ss 78.4, ff 34.0) | schematic | met |
-| power | ≤ 200 uW | 113.6 uW (samples 113.4 and 113.6; island mean over the run 1.210 and 1.219 V at code 7) | extracted; tt, code 7, 2 samples | met |
+| function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; signoff sim | met |
+| function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
+| tau | ≤ 150 ps | 140.87 ps at -20 C (plateau: local slopes 140.82-140.95 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.09%; island 0.9361 V at the test edge, 14.1 mV of droop); 89.33 ps at 85 C (spread 0.49%) | extracted; ss, code 0, one bank on a bench island (latch mx = 8, mc = 4); signoff sim | met, 6.1% margin (the 10% aimed at is not reached: design notes, tau attempts) |
+| psrr | ≥ 26 dB | 37.14 dB (tt 37.97, ss 37.32, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz; signoff sim | met |
+| phase_margin | ≥ 45 deg | 76.29 deg (tt 76.29, ss 77.13, ff 79.03) | extracted; codes 0/7, both load ends; signoff sim | met |
+| startup_peak | ≤ 1.32 V | 1.2548 V (tt 1.2548, ss 1.2487, ff 1.2525) | schematic; every start-up order and trim step; signoff sim | met |
+| startup_settle | ≤ 100 us | 79.2 us (tt 54.4, ss 79.2, ff 33.2) | schematic; signoff sim | met |
+| power | ≤ 200 uW | 133.3 uW (samples 132.7 and 133.3; island mean over the measured clocks 1.195 and 1.204 V at code 7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; signoff sim | met |
 | entropy | ≥ 0.95 | not built | | pending |
 | entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
 | model_agreement | ≤ 15 % | not built | | pending |
 | counter_bench, counter_reset | 0 | not built | | pending |
 | counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
-| island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA | met |
+| island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA; signoff sim | met |
 | island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 5.08 mV at code 0, 6.56 mV at code 7 | schematic; tt, 30 samples | met |
-| parity_changes (project) | ≥ 1 | 11 at ss (tt 20 / 25, ss 29 / 11, ff 17 / 21) | extracted; `.ci/run` of 1ad5780 | met |
-| observe_path (project) | obs_errors = 0 | 0 in all six runs | extracted; `.ci/run` of 1ad5780 | met |
-| island_droop (project, F13) | ≤ 30 mV | 25.5 mV at ff (tt 22.1, ss 19.7) | extracted; `.ci/run` of 1ad5780 | met |
+| parity_changes (project) | ≥ 1 | 13 at ff, code 7 (tt 20 / 26, ss 20 / 23, ff 17 / 13; code 0 / code 7) | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
+| observe_path (project) | obs_errors = 0 | 0 in all six runs, both codes | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
+| island_droop (project, F13) | ≤ 30 mV | 33.1 mV at ff, code 7 (ff 24.5 at code 0; tt 19.6 / 27.0, ss 16.9 / 22.9 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.954-0.971 V at code 0, 1.216-1.222 V at code 7 | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | not met at ff, code 7 (pending; design notes: droop over its budget at code 7) |
 | parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; signoff sim, tree of 1ad5780, recorded | met |
-| latch_tau_floor (project, F12) | ≤ 150 ps | 135.8 ps at -20 C, 80.2 ps at 85 C (one latch with its loads on a 0.92 V island) | schematic; ss | met |
-| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0021 (tt 0.0011, ss 0.0021, ff 0.0016) | extracted | met |
-| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0795 at ss (tt 0.0021, ff 0.0016) | extracted | met |
-| hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2301.3 ps | extracted; ff, 85 C, VDD 1.08 V | met |
+| latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; signoff sim | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
+| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0032 at tt (latch mx = 8); 0.0041 at ss (mx = 4); ff not re-run | extracted; signoff sim balance | met where run |
+| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.179 at ss (latch mx = 4, the new σn of 0.240 ps); 0.0126 at tt (mx = 8); ff not re-run | extracted; signoff sim balance | not met at ss (pending) |
+| hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2301.3 ps (worst of codes 0 and 7) | extracted; ff, 85 C, VDD 1.08 V; `.ci/run` of ad24ea4 (latch at mx = 4; not re-run on this tree: pending) | met on the earlier tree |
 | shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing | met |
-| noise_ktc (project, F11) | 0.667-1.5 | 0.971 at ss (tt 1.018, ff 1.044) | schematic | met |
+| noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; signoff sim | met |
 | ota_headroom (project, F10) | ≥ 150 mV | 186.0 mV at ff (tt 211.8, ss 224.6) | schematic; codes 0/7 at 40 uA | met |
-| ota_pole_ratio (project, F5, F14) | ≥ 5 | 6.20 at ss (tt 7.68, ff 10.27) | extracted | met |
+| ota_pole_ratio (project, F5, F14) | ≥ 5 | 8.39 at ss (tt 10.65, ff 14.21) | extracted; signoff sim | met |
 | loop_replica (project) | ≤ 1 mV | below 1.1e-9 mV at every corner | extracted | met |
-| array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.175 ps at ss (0.160-0.175 over tt, ss, ff) | extracted, the array alone | met |
+| array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
 PASS, until those rows are met and those parts are built.
+
+The array is drawn by `layout/ridge_array16.py` with gdstk (its device sizes are parameters,
+`--set NAME=UM`); KLayout runs its DRC and LVS through signoff and the kit, and draws the PNG. The
+gdstk drawing was checked against the earlier klayout.db one by an XOR of the two GDS files, layer by
+layer, at the default sizes: no difference, labels equal (scratch run); `signoff run
+signoff/array.toml` on it: DRC, LVS and extraction passed; `tests/test_layout_gdstk.py` reads the
+drawing back (cells, layers, ports, pitch, mirror symmetry, equal cross routes).
 
 The drawn array (`signoff run signoff/array.toml`, kind analog, in the `.ci/run` of commit
 ad24ea4, which ended SIGNOFF PASS): DRC clean in the kit's KLayout deck; LVS matched (288 devices,
@@ -96,37 +101,43 @@ width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe
 
 ## Run time and CPU plan
 
-Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes; they are read from the
-time stamps of each run's folder in the `.ci/run` of commit 1ad5780 on a clean clone (8 cores, eight
-runs at once for most of the run, plus up to three recorded runs of other work on the same machine).
+Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes. The figures below are
+read from the time stamps of each run's folder in `signoff sim` runs of this tree on the 8-core
+machine (six to nine runs at once; named per row); the whole `.ci/run` is timed below when run.
 
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples) | 77-84 (tt 80, ss 84, ff 77); 56-63 with four at once | 482 |
-| tau | 2 (ss at -20 and 85 C) | 43 at -20 C; 85 C stopped at the then 50-minute limit (38 with four at once; the limit is now 70) | 93 |
-| power | 2 (tt × 2 samples) | 15 (sample 1); sample 2 stopped in the solver with the macro's new pacing, now mended: 26-27 a run with the first pacing again (signoff sim, tree of a176231, two at once) | about 54 |
-| loop | 3 | 8-10 | 27 |
-| psrr | 3 | 4-7 | 18 |
-| startup | 3 | 4-5 | 14 |
-| latch_m | 2 (ss at -20 and 85 C) | 1 | 2 |
-| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.1 | under 1 |
-| shift, noise, regload | 3 each | under 0.5 | under 1 |
-| array (`signoff run signoff/array.toml`: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 (5 min wall) |
-| **whole `.ci/run` of 1ad5780** | | | **about 660 CPU-minutes; 98.2 min wall on 8 cores** |
+| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | tt 42, ss 42-44 (six at once); ff 38-39 with the earlier 0.43 ns reset spacing (four to eight at once) | about 260 (six cores) |
+| power | 2 (tt × 2 samples) | 16 (with the 20 us pre-roll) | 32 |
+| tau | 2 (ss at -20 and 85 C) | 6.8-8.1 (one bank; was 43-70 with eight banks) | 16 |
+| loop | 3 | 4.4-5.3 | 15 |
+| latch_m | 2 (ss at -20 and 85 C) | 4.4 (five widths at reltol 1e-6) | 9 |
+| psrr | 3 | 1.6-3.2 | 8 |
+| startup | 3 | 1.6-2.8 | 7 |
+| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 (tt 2.4) | about 5 |
+| shift, noise, regload | 3 each | under 0.5 | about 2 |
+| array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 |
+| **all but the macro, built** | | | **about 100** |
+| reserved, by estimate: the entropy command | 6 | about 5 (model) | 30 |
+| reserved, by estimate: model agreement | 3 | about 5 (one latch over 1-100 ps of skew) | 15 |
+| reserved, by estimate: the counter's bench, reset test and flow | | | 15 |
+| reserved, by estimate: the fault reruns still to come (circuit-model fault, logic fault) | | | 10 |
+| **all but the macro, with the reserve** | | | **about 170 (plan: about 200)** |
+
+The six macro runs hold six cores; the rest runs on the other two beside them, longest first as
+signoff schedules them, so the wall time is set by the slowest macro run: about 45-50 minutes of
+macro with all eight cores busy, against 77-84 minutes in the `.ci/run` of commit 1ad5780 (why
+these runs are faster was not looked into). No whole `.ci/run` of this tree had run when this
+table was written.
 
 Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
-ff: 12.2-13.9 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1), `make parity` (the forced-pattern
+ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1), `make parity` (the forced-pattern
 parity bench: 28-31 minutes a corner), `make mismatch` (48 runs, 116 CPU-minutes, plus the balance
 bench for the noise at -20 C, 27), `make crossings` (33 CPU-minutes, and 27 for the startup bench
-again after its mend). Results: `docs/crossings.md` and the design notes.
-
-The wall time is over the plan's 90 minutes (the limit is 120): the six macro runs hold six cores
-for 77-84 minutes with eight runs at once (56-63 with four), and the macro's and the tau bench's
-limits are now 105 and 70 minutes, so a run of this tree is expected at about 100-110 minutes wall;
-it has not been run whole here after those two changes and the power bench's mend. The macro's
-pacing was respaced for run time (26% fewer Newton iterations; design notes: a 40-clock run does
-not finish in 90 minutes); the device evaluation of its 5,995 PSP transistors, 44 ms an iteration,
-sets what is left.
+again after its mend), `make scurve` (the S-curve: 11.3 CPU-minutes a run), `make tau8` (the
+eight-bank tau run: over 42 CPU-minutes, not yet finished on this latch). Results:
+`docs/crossings.md` and the design notes; the recorded runs not yet repeated on this latch are listed
+in signoff/pending.
 
 ## Set-up and use
 
@@ -134,10 +145,10 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
     make          # the main job: draws the array, then the whole macro on transistors at typical
-    make check    # what CI runs: installs the Python packages (pytest, klayout), draws the array,
-                  # runs the tests, `signoff run signoff/array.toml` (the drawn array: DRC, LVS,
-                  # extraction, its row and planted fault), `signoff run signoff/ridge.toml` (the
-                  # whole sign-off), then prints the open items of signoff/pending
+    make check    # what CI runs: installs the Python packages (pytest, klayout, gdstk), draws the array,
+                  # runs the tests, then `signoff run signoff/array.toml` (the drawn array: DRC, LVS,
+                  # extraction, its row and planted fault) beside `signoff run signoff/ridge.toml`
+                  # (the whole sign-off), then prints the open items of signoff/pending
 
 The project needs the installed sign-off command `signoff` (`signoff help`). Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is

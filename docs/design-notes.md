@@ -28,8 +28,9 @@ schematic target of 125 ps at ss, -20 C is missed by the single latch at 0.92 V 
 `latch_m` at m = 4, 1.2 V: 35.5 fC per latch unit on the rising edge (13.2 fC of it the clock input)
 and 18.6 fC on the falling edge at tt (ss -20 C: 33.3/18.0 fC; ss 85 C: 34.7/18.6 fC). 128 units
 give about 4.5 pC per rising edge before buffers and trees, so ≤ 30 mV of droop needs about 170 pF at
-1.2 V. The island carries about 190 pF: 165 pF of cap_cmim in the regulator (148 pF at bcs) and
-8 × 3.4 pF of MOS decoupling in the banks. Island current of ridge_core on a bench supply (scratch,
+1.2 V. The island carried about 190 pF: 165 pF of cap_cmim in the regulator (148 pF at bcs) and
+8 × 3.4 pF of MOS decoupling in the banks; since the code-7 droop at ff (Island regulator: droop over
+its budget at code 7), about 264 pF: 210 pF of cap_cmim (189 pF at bcs) and 8 × 6.8 pF. Island current of ridge_core on a bench supply (scratch,
 tt, 1.2 V, 2.5 MHz, one mismatch sample): 22.2 uA clocked, 1.2 uA with the clock held low, against
 the plan's 30-40 uA.
 
@@ -107,6 +108,85 @@ is in the README.
 ### White-noise fit of the NAND
 - Fitting the white level at 1 and 10 GHz overstated it by about 8%, since the input-referred noise
   rises above about 5 GHz; the fit now uses 100 MHz and 1 GHz.
+
+### The noise as skew was inflated, and its guard could not fail (review R11)
+- Seen: the balance bench injected the noise-equivalent current from t = 0, so during reset it set
+  a static Q-QB offset through the clock PMOS; its current was sized on one latch with Q tied to QB;
+  noise_ktc reduced to sqrt(B R0 / 4kT) (fp and C cancelled), so no capacitance could fail it.
+- Cause: tying Q to QB shorts the Q-QB coupling, about 2/3 of the differential mode's capacitance
+  (Cd 6.3-8.3 fF against C_A/4 = 2.5-2.9 fF at mx = 4): the joined node's current overstates the
+  regenerating mode's noise 1.66-1.80x in sigma.
+- Fix (benches/noise.sp, benches/balance.sp): the noise bench reads the differential mode (Q and QB
+  held together at DC only by 1 GH): Cd from the port's admittance, the port's white noise Bd and
+  the noise integral of |Zd|^2; in_d_na, the per-node current that the mode sizes, is the project's
+  noise (balance, the macro's sources). noise_ktc = that noise as an initial Q-QB offset over
+  sqrt(gamma_d kT/Cd): 1.011 / 1.001 / 1.050 at tt / ss / ff (mx = 8, mc = 4; signoff sim noise);
+  scratch copies with kT/C taken on the joined node read 0.60-0.61 and with the joined node's
+  noise 1.71-1.87: both fail. It cannot see a capacitance missing from the bench circuit itself
+  (both sides move), the noise density (it cancels), or a source that does not carry the corner's
+  value (the macro's single 171 nA, tt's in_d_na, is 2.4x ss's 71.6 nA). The balance bench steps
+  the current on at the SN edge (evaluate part) and adds the reset's kT/Cd (Cd of the extracted
+  latch in reset), weighted by the decision's sensitivity to a charge pulse at the release (peak of
+  a scan over the SN edge), in quadrature. ss, -20 C, mx = 4: 0.201 (evaluate) and 0.130 (reset)
+  give sigma_n_ps 0.240 ps, against 0.467 ps before; tt, mx = 8, mc = 4: 0.287 and 0.114 give
+  0.309 ps (signoff sim balance through benches/recorded/guards.toml).
+- Check (benches/recorded/scurve.sp, recorded; ss, -20 C, schematic latch at mx = 4): one decision
+  a transient from the DC point in reset (back to back with a 2.2 ns reset, 81% of decisions
+  alternated: the reset did not restore the clock NMOS's drain nodes), seeded trrandom from the
+  noise bench's densities, five skews from -0.49 to +0.49 ps around the balance point, 200
+  decisions each, a maximum-likelihood probit (ridge/probit.py): sigma 0.341 +- 0.018 ps with the
+  reset's noise and 0.211 +- 0.011 ps without it (residuals within 1.53, chi2 p 0.71 and 0.079;
+  repeat fraction at balance 0.50). The evaluate part agrees with balance's 0.201 ps; the whole is
+  1.42x balance's 0.240 ps, all in the reset part (0.268 against 0.130 ps): the reset node's own
+  excess noise factor (1.89 in the noise bench's reset copy, taken as 1 by balance: 1.29x in
+  charge) and the single-pulse weight (1.59x) are both low. Open: balance's reset part is to be
+  mended (signoff/pending, sigma_n_reset); the S-curve was not run at mx = 8.
+
+### Tau read on its plateau, and the attempts on the extracted array (review R9, R10)
+- Seen: the tau bench fitted 1-10 ps with skews referred to zero (164.6 ps at ss, -20 C), and
+  latch_m fitted 1-100 ps (135.8 ps at 0.92 V, shown met): neither is the small-signal slope.
+- Fix, the reading: the test unit's balance skew s0 by bisection (noise off on it), the delays at
+  s0 + 0.01, 0.02, 0.05, 0.1, 0.2 and 0.3 ps, the five local slopes, and tau only where they agree
+  within 3% (both decks). The tau bench is one bank (review R12): the extracted array in its bank's
+  schematic buffer and trees, on a bench island at 0.95 V through 1 kOhm (about 33 ns against the
+  3 ns regeneration) with one eighth of the regulator's cap_cmim and the bank's MOS decoupling, so
+  that the edge's droop is the whole island's; 6.8-8.1 CPU-minutes a run.
+- Seen on the way: local slopes scattered 4-6% (latch_m 181.8-189.2 ps; tau bench 136.4-144.9 ps),
+  a fit with s0 free left 1.1 ps of residual. Cause: Newton's tolerance: 0.01 ps of skew leaves
+  about 0.1 mV of imbalance, near reltol = 1e-4 of the 0.9 V nodes. Denser breakpoints only halved
+  it. Fix: `.options reltol=1e-6` in both decks (spreads 0.09-1.04%, about 25% more CPU).
+- Seen: with a fixed 200 nA noise current into each neighbour's Q, the tau bench's slopes fell
+  172.6 to 163.6 ps (5.5%): neighbours with small currents resolved during the test latch's
+  regeneration and pulled the island down 6 mV more inside its window. Fix: neighbours driven by
+  5 uA to VSS (never through the island), the test edge 1.5 ns after the bank edge, so that the test
+  latch regenerates on the island at its lowest, level point (the conservative reading).
+- Attempts (tau bench, extracted, ss; charge per unit at 1.2 V from latch_m; signoff sim):
+
+  | attempt | sizes | array | tau -20 / 85 C | droop | rise / fall / clock charge |
+  |---|---|---|---|---|---|
+  | before | mx = mc = 4 (cross N 1.2, P 1.8, clock N 2.4 um) | 191.78 x 9.0 um | 171.00 / 102.61 ps | 10.8 / 11.3 mV | 33.4 / 18.0 / 12.7 fC |
+  | A1 | mx = mc = 8 | 191.78 x 13.2 um (+47%) | 141.72 / 87.89 ps | 16.7 / 17.6 mV | 57.1 / 26.1 / 25.0 fC |
+  | A2 | A1 with the bank decoupling x3 (bench only) | as A1 | 136.75 ps / not run | 12.5 mV | as A1 |
+  | A3, kept | mx = 8, mc = 4 (clock N 2.4 um) | 191.78 x 10.8 um (+20%) | 140.87 / 89.33 ps | 14.1 / 15.0 mV | 45.2 / 20.5 / 12.8 fC |
+
+  A3 meets the row with 6.1% margin, not the 10% aimed at. The clock NMOS at twice the cross width
+  (A1) is 0.6% slower in the bank than at once (A3) though 1.5% faster on a fixed island: its
+  doubled clock charge costs 2.6 mV of droop and slows the bank clock edge (503 against 319 ps).
+  Tripling the bank decoupling took 3.5-4.2 mV off the droop and 2.2-3.5% off tau; 135 ps would
+  need about twice the island's capacitance. Not levers (schematic, one latch, ss, -20 C, 0.94 V):
+  cross NMOS L 0.3-0.6 um, cross PMOS L 0.2-0.3 um, PMOS alone twice as wide (all slower); cross
+  width m = 12 or 16 gains 6-11% over m = 8 before its charge's droop. The PMOS well bias of the
+  review (about 25%) was not built. latch_tau_floor, on its fixed 0.92 V (30 mV under code 0),
+  reads 165.39 ps at -20 C: not met (signoff/pending); the bank's own droop is 14.1 mV.
+- Tau against island voltage (latch_m, one latch with its loads, mx = 8, mc = 4, fixed island, ss;
+  spreads 0.19-1.69%): 
+
+  | VISL (V) | 0.92 | 0.95 | 1.00 | 1.05 | 1.10 | 1.20 |
+  |---|---|---|---|---|---|---|
+  | -20 C (ps) | 165.39 | 130.60 | 94.74 | 72.59 | 57.79 | 40.25 |
+  | 85 C (ps) | 96.68 | 85.31 | 70.38 | 59.44 | 51.13 | 40.44 |
+
+  Near code 0 at -20 C tau falls about 11 ps for each 10 mV (about 8%), as the review found.
 
 ## Drawn array
 
@@ -194,6 +274,27 @@ is in the README.
   series source that the IP may not contain); it prints replica_dv_mv, the difference between the
   copy's and the IP's island voltage at the operating point, as a guard (below 5e-10 mV at every
   corner in the runs above). A change to ridge_regulator must be made in the copy too.
+
+### Droop over its budget at code 7 (review R13)
+- Seen: the review's copy of the macro at code 7, ff: 33.8-36.6 mV on each rising edge against the
+  30 mV budget of island_droop (island about 192 pF).
+- Attempt 1: cap_cmim 11 to 14 plates (210 pF typical, 189 pF at bcs) and the banks' MOS
+  decoupling m = 40 to 80 (6.8 pF a bank): island about 264 pF. With the latch since widened
+  (mx = 8, mc = 4: 35% more charge on a rising edge, tau attempts), signoff sim macro at ff (tree of
+  this change, extracted, 20 us pre-roll, reset spacing 0.43 ns): sample 1 (code 0) 24.5 mV, sample
+  2 (code 7) 33.1 mV: still over; both 0 bit and 0 observe errors. At ss, sample 1 (code 0) 16.9 mV,
+  and 22.9 mV at code 7 on a 10-clock copy. Loop (phase margin 76.3-79.0 deg, worst of each corner), psrr (37.1-38.0 dB),
+  startup (peak 1.2487-1.2548 V, settle 33.2-79.2 us) and island (10.2-15.6 mV) rows held (signoff
+  sim, schematic regulator).
+- Attempt 2: decoupling m = 160 (13.6 pF a bank, island about 320 pF; by hand about 27 mV at ff,
+  code 7). The startup bench (its stand-in for the banks raised to 109 pF) then failed
+  startup_settle at ss: after a 7 -> 0 step with the clock stopped only the divider's current
+  discharges the island, and case 5 (VDD lost) was still moving at the end of its 100 us (92 us
+  outside the band; case 8: 88 us; tt 64 us, ff 39.6 us). Reverted to m = 80; the droop at m = 160
+  was not run.
+- Open (signoff/pending): island_droop at ff, code 7. The levers left are a discharge path for the
+  island's downward steps (the divider's current, about 1.5 uA at 1.2 V, sets the 7 -> 0 settle)
+  so that more capacitance fits under startup_settle, or less charge per edge.
 
 ## Top and whole-macro benches
 
@@ -380,6 +481,46 @@ is in the README.
   record. With the first spacing again, signoff sim power (tt, both samples, tree of a176231)
   gave 113.42 and 113.62 uW, island 1.210 and 1.219 V at code 7, 26-27 minutes a run.
 
+### Island above its code at the first edges (review R13)
+- Seen: in the review's replay the island stood at 1.066-1.073 V (ss) and 1.026-1.032 V (tt) at the
+  first rising edge of the code-0 macro runs and settled over about four clocks; 1.375 V at ss on a
+  code-7 copy. A copy of the macro deck cut to 10 us without the clock (scratch, ss, code 0, the
+  circuit of commit 36847fb) showed it: the island fell to 0.873 V within 2 ns, rose to 1.073 V at
+  250 ns and was still 1.018 V at 10 us.
+- Cause: under `uic` every node but the regulator's slow ones starts at 0 V. The core's devices (the
+  MOS decoupling's channel charge too: the PSP model's internal nodes take no initial value) draw
+  their charge from the island at t = 0, the OTA's inner nodes start from 0 V and its output slews
+  up, the pass device overshoots the island, and only the divider's current and the core's leakage
+  pull it back (4-5 mV/us).
+- Tried, scratch, on the same clock-free copy with today's circuit: (1) the DC point with the
+  regulator's operating point as `.nodeset` (no `uic`): without mismatch it converged at ss, tt and
+  ff (island 0.9595 V at ss, code 0; 1.2101 V at ss, code 7, flat from t = 0); on the macro deck with
+  mismatch it failed at ss on both samples (gmin and source stepping; also with `.ic` in place of
+  `.nodeset`), and at ff it converged to a wrong state (island 0.765 V at code 0 and 0.969 V at
+  code 7 at the first edge; the code-7 run then stopped at 12.2 us, node vref). (2) A bench switch
+  holding the island at its code through 1 ohm for the first 10 or 150 ns: the island still rose to
+  1.073 V (ss, code 0) after the release, as the OTA had slewed meanwhile.
+- Fix: the start stays as before, and the clock waits a 20 us pre-roll (`PRE_ROLL` in
+  benches/gen/make_macro_inc.py, a whole number of periods; first edge at 20.2 us). Sample 2 runs at
+  code 7 by switching the TRIM sources to VDD in `.control` before the run, and its island rises
+  from code 0's initial value, which overshoots by only 10 mV. Clock-free copy, ss: code 0 1.0382 V
+  at 0.27 us, 0.9637 V at 20 us, 0.9612 V at 40 us (DC point 0.9595 V); code 7 1.2205 V at 0.39 us,
+  1.2135 V at 20 us, 1.2114 V at 40 us (DC point 1.2101 V). The 40 us took 5.3 minutes with eight
+  runs at once. The deck prints the island at the first edge (`visl_rise_0`). The power bench has
+  the same pre-roll and now starts at code 0's voltage too (from code 7's it overshot to 1.331 V at
+  ss). The hold bench (recorded, `make guards`) keeps its start at 200 ns: open (signoff/pending).
+
+### Code 7 stopped after a falling edge (review R13)
+- Seen: with the 20 us pre-roll, signoff sim macro at ss, mismatch sample 2 (code 7, latch at
+  mx = 8) stopped at 23.602 us, 2 ns after the ninth falling CLK edge ("timestep too small", node
+  ibias); the review saw code-7 stops 1.0-1.2 ns after edges at ff (nodes ibias and vref). The same
+  run at code 0 and both ff runs ran through with the same pacing.
+- Tried: 1 pF on the IBIAS and VREF inputs (a pad's capacitance) in a 10-clock copy: it stopped at
+  3.8 ns, in the start from initial conditions (node vref).
+- Fix: the reset windows' breakpoints every 0.2 ns (were 0.43 ns; RESET_STEP in
+  benches/gen/make_macro_inc.py): the 10-clock copy at ss ran through both samples (code 0 and 7),
+  and the 40-clock runs below.
+
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
 - Cause: with `uic` the flip-flops' clock (the inverted CLK) rises at t = 0, so the k-th rising
@@ -441,4 +582,15 @@ is in the README.
   size. The two figures come from different benches (the array's edge skew with mismatch; the
   injected noise current referred to skew); whether both refer a latch-node offset to skew the same
   way is not checked, and the model depends on it.
+- Since (review R11; entry above: the noise as skew was inflated): sigma_n was inflated twice, by
+  the joined node's current (1.7x in sigma) and by the current held on through the reset. The new
+  balance bench gives 0.240 ps at ss, -20 C (mx = 4) against 0.467 ps before, and the S-curve 0.341
+  ps there. Taking the S-curve's ratio to the old figure (0.73) to the tt, -20 C figures above (an
+  estimate, not a run): sigma_s/sigma_n about 2.8 at code 0 and 2.2 at code 7 at mx = 4, still not
+  near 10. In volts at ss (0.168-0.237 ps per mV of Q - QB at the release): sigma_s about 5.7-8 mV,
+  what the kit's Avt gives the cross pair; sigma_n 1.4-2.0 mV. So both benches refer an offset to
+  skew the same way, and the ratio is small because the mismatch of the cross pair (about 6-8 mV)
+  is only 3-5x the node's noise, not because of a conversion error. F11's floor of 10 took kT/C of
+  the gate capacitance alone at minimum size. Still open: sigma_s and sigma_n at the chosen latch
+  (mx = 8, mc = 4) and at ss (`make mismatch` was run at mx = 4, tt only).
 
