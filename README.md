@@ -47,35 +47,35 @@ the smaller island). CI runs the whole sign-off again on every landing and print
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; signoff sim | met |
-| function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
-| tau | ≤ 150 ps | 140.87 ps at -20 C (plateau: local slopes 140.82-140.95 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.09%; island 0.9361 V at the test edge, 14.1 mV of droop); 89.33 ps at 85 C (spread 0.49%) | extracted; ss, code 0, one bank on a bench island (latch mx = 8, mc = 4); signoff sim | met, 6.1% margin (the 10% aimed at is not reached: design notes, tau attempts) |
-| psrr | ≥ 26 dB | 37.14 dB (tt 37.97, ss 37.32, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz; signoff sim | met |
-| phase_margin | ≥ 45 deg | 76.29 deg (tt 76.29, ss 77.13, ff 79.03) | extracted; codes 0/7, both load ends; signoff sim | met |
-| startup_peak | ≤ 1.32 V | 1.2548 V (tt 1.2548, ss 1.2487, ff 1.2525) | schematic; every start-up order and trim step; signoff sim | met |
-| startup_settle | ≤ 100 us | 79.2 us (tt 54.4, ss 79.2, ff 33.2) | schematic; signoff sim | met |
-| power | ≤ 200 uW | 133.3 uW (samples 132.7 and 133.3; island mean over the measured clocks 1.195 and 1.204 V at code 7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; signoff sim | met |
+| function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; `.ci/run` of db2c93a | met |
+| function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; `.ci/run` of db2c93a | met |
+| tau | ≤ 150 ps | 140.87 ps at -20 C (plateau: local slopes 140.82-140.95 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.09%; island 0.9361 V at the test edge, 14.1 mV of droop); 89.33 ps at 85 C (spread 0.49%) | extracted; ss, code 0, one bank on a bench island; `.ci/run` of db2c93a | met, 6.1% margin (the 10% aimed at is not reached: design notes, tau attempts) |
+| psrr | ≥ 26 dB | 37.14 dB (tt 37.97, ss 37.32, ff 37.14) | extracted; codes 0/7, both load ends, 100 kHz; `.ci/run` of db2c93a | met |
+| phase_margin | ≥ 45 deg | 76.30 deg (tt 76.30, ss 77.14, ff 79.05) | extracted; codes 0/7, both load ends; `.ci/run` of db2c93a | met |
+| startup_peak | ≤ 1.32 V | 1.2548 V (tt 1.2548, ss 1.2487, ff 1.2525) | schematic; every start-up order and trim step; `.ci/run` of db2c93a | met |
+| startup_settle | ≤ 100 us | 79.2 us (tt 54.4, ss 79.2, ff 33.2) | schematic; `.ci/run` of db2c93a | met |
+| power | ≤ 200 uW | 133.3 uW (samples 132.7 and 133.3; island mean over the measured clocks 1.195 and 1.204 V at code 7, signoff sim) | extracted; tt, code 7, 2 samples, 20 us pre-roll; `.ci/run` of db2c93a | met |
 | entropy | ≥ 0.95 | not built | | pending |
 | entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
 | model_agreement | ≤ 15 % | not built | | pending |
 | counter_bench, counter_reset | 0 | not built | | pending |
 | counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
-| island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA; signoff sim | met |
-| island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 5.08 mV at code 0, 6.56 mV at code 7 | schematic; tt, 30 samples | met |
-| parity_changes (project) | ≥ 1 | 13 at ff, code 7 (tt 20 / 26, ss 20 / 23, ff 17 / 13; code 0 / code 7) | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
-| observe_path (project) | obs_errors = 0 | 0 in all six runs, both codes | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | met |
-| island_droop (project, F13) | ≤ 30 mV | 33.1 mV at ff, code 7 (ff 24.5 at code 0; tt 19.6 / 27.0, ss 16.9 / 22.9 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.954-0.971 V at code 0, 1.216-1.222 V at code 7 | extracted; signoff sim macro on this tree (tt and ss with the reset spacing of this tree; ff with the earlier 0.43 ns spacing) | not met at ff, code 7 (pending; design notes: droop over its budget at code 7) |
+| island_error (project, R1) | ≤ 18 mV | 15.63 mV (tt 12.73, ss 10.24, ff 15.63) | schematic; codes 0/7, loads 0/40 uA; `.ci/run` of db2c93a | met |
+| island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 5.08 mV at code 0, 6.56 mV at code 7 | schematic; tt, 30 samples; `.ci/run` of db2c93a | met |
+| parity_changes (project) | ≥ 1 | 18 at ff (tt 20 / 26, ss 20 / 23, ff 18 / 19; code 0 / code 7) | extracted; `.ci/run` of db2c93a | met |
+| observe_path (project) | obs_errors = 0 | 0 in all six runs, both codes | extracted; `.ci/run` of db2c93a | met |
+| island_droop (project, F13) | ≤ 30 mV | 33.1 mV at ff, code 7 (ff 24.5 at code 0; tt 19.6 / 27.0, ss 16.9 / 22.9 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.954-0.971 V at code 0, 1.216-1.222 V at code 7 | extracted; `.ci/run` of db2c93a | not met at ff, code 7 (pending; design notes: droop over its budget at code 7) |
 | parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; signoff sim, tree of 1ad5780, recorded | met |
-| latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; signoff sim | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
+| latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of db2c93a | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
 | select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0032 at tt (latch mx = 8); 0.0041 at ss (mx = 4); ff not re-run | extracted; signoff sim balance | met where run |
 | neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.179 at ss (latch mx = 4, the new σn of 0.240 ps); 0.0126 at tt (mx = 8); ff not re-run | extracted; signoff sim balance | not met at ss (pending) |
 | hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2301.3 ps (worst of codes 0 and 7) | extracted; ff, 85 C, VDD 1.08 V; `.ci/run` of ad24ea4 (latch at mx = 4; not re-run on this tree: pending) | met on the earlier tree |
-| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing | met |
-| noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; signoff sim | met |
-| ota_headroom (project, F10) | ≥ 150 mV | 186.0 mV at ff (tt 211.8, ss 224.6) | schematic; codes 0/7 at 40 uA | met |
-| ota_pole_ratio (project, F5, F14) | ≥ 5 | 8.39 at ss (tt 10.65, ff 14.21) | extracted; signoff sim | met |
-| loop_replica (project) | ≤ 1 mV | below 1.1e-9 mV at every corner | extracted | met |
-| array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml | met |
+| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of db2c93a | met |
+| noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of db2c93a | met |
+| ota_headroom (project, F10) | ≥ 150 mV | 186.0 mV at ff (tt 211.8, ss 224.6) | schematic; codes 0/7 at 40 uA; `.ci/run` of db2c93a | met |
+| ota_pole_ratio (project, F5, F14) | ≥ 5 | 8.40 at ss (tt 10.66, ff 14.22) | extracted; `.ci/run` of db2c93a | met |
+| loop_replica (project) | ≤ 1 mV | below 1.3e-9 mV at every corner | extracted; `.ci/run` of db2c93a | met |
+| array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml (signoff sim) and in the `.ci/run` of db2c93a (SIGNOFF PASS) | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
 PASS, until those rows are met and those parts are built.
@@ -87,12 +87,13 @@ layer, at the default sizes: no difference, labels equal (scratch run); `signoff
 signoff/array.toml` on it: DRC, LVS and extraction passed; `tests/test_layout_gdstk.py` reads the
 drawing back (cells, layers, ports, pitch, mirror symmetry, equal cross routes).
 
-The drawn array (`signoff run signoff/array.toml`, kind analog, in the `.ci/run` of commit
-ad24ea4, which ended SIGNOFF PASS): DRC clean in the kit's KLayout deck; LVS matched (288 devices,
-98 ports); 153.6 fF of extracted wiring in all (about 9.6 fF a unit); its own row array_skew
-(largest systematic balance skew of the 16 extracted units, no mismatch) is 0.160-0.175 ps over
-tt / ss / ff (0.175 at ss) against at most 0.5 ps; the planted layout fault (unit 7's Q route
-2.5 um longer) gives 1.348-1.426 ps and fails it. The kit's two rules measured on the drawn array by
+The drawn array (`signoff run signoff/array.toml`, kind analog, in the `.ci/run` of db2c93a, which
+ended SIGNOFF PASS): DRC clean in the kit's KLayout deck; LVS matched (288 devices, 98 ports);
+173.9 fF of extracted wiring in all (about 10.9 fF a unit; signoff run of the same drawing); its own
+row array_skew (largest systematic balance skew of the 16 extracted units, no mismatch) is
+0.117-0.127 ps over tt / ss / ff against at most 0.5 ps; the planted layout fault (unit 7's Q route
+2.5 um longer) gives 0.896-0.918 ps and fails it. The array is 190.98 x 10.80 um at the latch's
+mx = 8, mc = 4 (unit pitch 10.61 um). The kit's two rules measured on the drawn array by
 `make rules` (`ridge/ihp_rules.py`, run on this tree): LU.b, the worst distance from N+ outside a
 well to a substrate tie, is 2.95 um (at most 20 um); beside every line wider than a wide-line rule's
 width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe. Layout:
@@ -102,33 +103,32 @@ width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe
 ## Run time and CPU plan
 
 Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes. The figures below are
-read from the time stamps of each run's folder in `signoff sim` runs of this tree on the 8-core
-machine (six to nine runs at once; named per row); the whole `.ci/run` is timed below when run.
+read from the time stamps of each run's folder in the `.ci/run` of db2c93a on a clean clone (8 cores,
+eight runs at once for most of it): 48.3 minutes wall, 353 CPU-minutes of user time.
 
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | tt 42, ss 42-44 (six at once); ff 38-39 with the earlier 0.43 ns reset spacing (four to eight at once) | about 260 (six cores) |
-| power | 2 (tt × 2 samples) | 16 (with the 20 us pre-roll) | 32 |
-| tau | 2 (ss at -20 and 85 C) | 6.8-8.1 (one bank; was 43-70 with eight banks) | 16 |
-| loop | 3 | 4.4-5.3 | 15 |
-| latch_m | 2 (ss at -20 and 85 C) | 4.4 (five widths at reltol 1e-6) | 9 |
-| psrr | 3 | 1.6-3.2 | 8 |
-| startup | 3 | 1.6-2.8 | 7 |
-| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 (tt 2.4) | about 5 |
+| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | 44.6-47.9 (tt 45.6-46.2, ss 46.6-47.9, ff 44.6-45.1) | 276 (six cores) |
+| power | 2 (tt × 2 samples) | 18.4-18.8 (with the 20 us pre-roll) | 37 |
+| tau | 2 (ss at -20 and 85 C) | 9.0-9.9 (one bank; was 43-70 with eight banks) | 19 |
+| loop | 3 | 5.1-5.4 | 16 |
+| latch_m | 2 (ss at -20 and 85 C) | 4.0-4.2 (five widths at reltol 1e-6) | 8 |
+| psrr | 3 | 2.2-3.4 | 8 |
+| startup | 3 | 2.0-2.4 | 7 |
+| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 | about 3 |
 | shift, noise, regload | 3 each | under 0.5 | about 2 |
 | array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 |
-| **all but the macro, built** | | | **about 100** |
+| **all but the macro, built** | | | **about 105** |
 | reserved, by estimate: the entropy command | 6 | about 5 (model) | 30 |
 | reserved, by estimate: model agreement | 3 | about 5 (one latch over 1-100 ps of skew) | 15 |
 | reserved, by estimate: the counter's bench, reset test and flow | | | 15 |
 | reserved, by estimate: the fault reruns still to come (circuit-model fault, logic fault) | | | 10 |
-| **all but the macro, with the reserve** | | | **about 170 (plan: about 200)** |
+| **all but the macro, with the reserve** | | | **about 175 (plan: about 200)** |
 
 The six macro runs hold six cores; the rest runs on the other two beside them, longest first as
-signoff schedules them, so the wall time is set by the slowest macro run: about 45-50 minutes of
-macro with all eight cores busy, against 77-84 minutes in the `.ci/run` of commit 1ad5780 (why
-these runs are faster was not looked into). No whole `.ci/run` of this tree had run when this
-table was written.
+signoff schedules them, so the wall time is set by the slowest macro run: 47.9 minutes in the
+`.ci/run` of db2c93a, against 77-84 minutes in that of commit 1ad5780 (why these runs are faster was
+not looked into). The whole `.ci/run` took 48.3 minutes wall, within the plan's 90 (the limit is 120).
 
 Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
 ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 19.1), `make parity` (the forced-pattern
@@ -157,7 +157,8 @@ on the list of open items, `signoff/pending`, which `make check` prints.
 Other targets: `make layout` (the GDS of ridge_array16 into `build/layout/`, never committed),
 `make rules` (the kit's LU.b and wide-line space rules measured on it), `make benches` (the
 generated includes under `benches/inc/`), and the recorded runs outside CI: `make guards`,
-`make parity`, `make mismatch`, `make crossings` (configurations in `benches/recorded/`).
+`make parity`, `make mismatch`, `make crossings`, `make scurve`, `make tau8` (configurations in
+`benches/recorded/`).
 
 ## Files
 
@@ -165,6 +166,6 @@ generated includes under `benches/inc/`), and the recorded runs outside CI: `mak
 PNG writer · `benches/` ngspice decks, one a figure group; `benches/inc/` their generated includes,
 `benches/gen/` the generators; `benches/recorded/` the configurations of the recorded runs ·
 `benches/tables/` gm/ID and delay tables with their generator · `ridge/` Python product code (bench
-measurements, the rules check, the mismatch statistics) · `tests/` pytest, `tests/cases/` its inputs,
+measurements, the rules check, the mismatch statistics, the S-curve's probit fit) · `tests/` pytest, `tests/cases/` its inputs,
 `tests/faults/` the planted faults · `signoff/` the configurations, the copy of the locked limits, the
 open items · `docs/` design notes, review table, the layout's PNG.

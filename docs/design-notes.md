@@ -292,6 +292,8 @@ is in the README.
   discharges the island, and case 5 (VDD lost) was still moving at the end of its 100 us (92 us
   outside the band; case 8: 88 us; tt 64 us, ff 39.6 us). Reverted to m = 80; the droop at m = 160
   was not run.
+- In the `.ci/run` of db2c93a (the 0.2 ns reset spacing): 33.1 mV at ff, code 7, the same to
+  0.01 mV; 27.0 mV at tt and 22.9 mV at ss, code 7; 16.9-24.5 mV at code 0.
 - Open (signoff/pending): island_droop at ff, code 7. The levers left are a discharge path for the
   island's downward steps (the divider's current, about 1.5 uA at 1.2 V, sets the 7 -> 0 settle)
   so that more capacitance fits under startup_settle, or less charge per edge.
@@ -519,7 +521,7 @@ is in the README.
   3.8 ns, in the start from initial conditions (node vref).
 - Fix: the reset windows' breakpoints every 0.2 ns (were 0.43 ns; RESET_STEP in
   benches/gen/make_macro_inc.py): the 10-clock copy at ss ran through both samples (code 0 and 7),
-  and the 40-clock runs below.
+  and so did all six 40-clock runs of the `.ci/run` of db2c93a (44.6-47.9 minutes each).
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).
