@@ -67,8 +67,8 @@ the smaller island). CI runs the whole sign-off again on every landing and print
 | island_droop (project, F13) | ≤ 30 mV | 33.1 mV at ff, code 7 (ff 24.5 at code 0; tt 19.6 / 27.0, ss 16.9 / 22.9 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.954-0.971 V at code 0, 1.216-1.222 V at code 7 | extracted; `.ci/run` of db2c93a | not met at ff, code 7 (pending; design notes: droop over its budget at code 7) |
 | parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; signoff sim, tree of 1ad5780, recorded | met |
 | latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of db2c93a | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
-| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0032 at tt (latch mx = 8); 0.0041 at ss (mx = 4); ff not re-run | extracted; signoff sim balance | met where run |
-| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.179 at ss (latch mx = 4, the new σn of 0.240 ps); 0.0126 at tt (mx = 8); ff not re-run | extracted; signoff sim balance | not met at ss (pending) |
+| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0050 at ss (tt 0.0032, ff 0.0023) | extracted; signoff sim balance on the tree of f52dff7 (latch mx = 8, mc = 4) | met |
+| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0399 at ss (tt 0.0126, ff 0.0045); σn of the reworked bench 0.196 / 0.309 / 0.430 ps at ss / tt / ff | extracted; signoff sim balance on the tree of f52dff7 (latch mx = 8, mc = 4) | met (at ss with the latch at mx = 4 it read 0.179) |
 | hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2301.3 ps (worst of codes 0 and 7) | extracted; ff, 85 C, VDD 1.08 V; `.ci/run` of ad24ea4 (latch at mx = 4; not re-run on this tree: pending) | met on the earlier tree |
 | shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of db2c93a | met |
 | noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of db2c93a | met |

@@ -198,3 +198,26 @@ different benches (the array's edge skew with mismatch, and the balance bench's 
 current converted to skew), and whether both convert an offset at the latch node to skew in the same
 way has not been checked. The other σn figures on record are 0.92 ps at tt, 25 C and 0.467 ps at ss,
 -20 C (balance, extracted, code 0; design notes, What the extraction adds, and the review table).
+
+### Repeated on the latch at mx = 8, mc = 4 (review R10, R11)
+
+The same sweep on the tree of commit f52dff7 (latch widened, drawn with gdstk, extracted):
+`signoff sim benches/recorded/mismatch.toml array_skew --corner tt --samples 2 -j 6 --at brk=6e-11
+--at temp=-20,25,85 --at visl=...` (the eight code voltages above) `--out build/mismatch`, then
+`python3 -m ridge.mismatch build/mismatch/spec/array_skew`; 48 runs, about 17 minutes wall with six
+at once.
+
+| code | -20 C | 25 C | 85 C |
+|---|---|---|---|
+| 0 | 1.285 | 1.270 | 1.266 |
+| 7 | 0.850 | 0.859 | 0.877 |
+| lowest adjacent-code correlation | 0.9993 | 0.9994 | 0.9993 |
+
+σs falls by about 34% from code 0 to code 7 at -20 C (28% at mx = 4). The noise as skew of the
+reworked balance bench (review R11: the current from the evaluate edge, the reset's kT/Cd apart,
+the differential mode's current) at the same latch, code 0: 0.309 ps at tt, 25 C, 0.196 ps at ss,
+-20 C and 0.430 ps at ff (`make guards`' balance, signoff sim); it was not run at tt, -20 C. Against
+tt, 25 C's σn, σs/σn is about 4.1 at code 0 (σs at 25 C) and 2.8 at code 7; the S-curve (ss, -20 C,
+mx = 4) read σn 1.42x the balance bench's, which would bring these to about 2.9 and 2.0. Still far
+under the target of 13, and still not near the plan's floor of about 10 (design notes: mismatch
+sweep).

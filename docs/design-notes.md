@@ -593,6 +593,8 @@ is in the README.
   what the kit's Avt gives the cross pair; sigma_n 1.4-2.0 mV. So both benches refer an offset to
   skew the same way, and the ratio is small because the mismatch of the cross pair (about 6-8 mV)
   is only 3-5x the node's noise, not because of a conversion error. F11's floor of 10 took kT/C of
-  the gate capacitance alone at minimum size. Still open: sigma_s and sigma_n at the chosen latch
-  (mx = 8, mc = 4) and at ss (`make mismatch` was run at mx = 4, tt only).
+  the gate capacitance alone at minimum size. At the chosen latch (mx = 8, mc = 4; `make mismatch`
+  and `make guards`' balance repeated, docs/crossings.md): sigma_s 1.285 / 0.850 ps at codes 0 / 7
+  (tt, -20 C), sigma_n 0.309 ps (tt, 25 C), ratio about 4.1 / 2.8, or 2.9 / 2.0 with the S-curve's
+  factor. Still open: sigma_n at tt, -20 C and the balance bench's reset part (signoff/pending).
 
