@@ -134,10 +134,11 @@ Recorded outside CI, because the table does not hold them: `make guards` (balanc
 ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 11), `make parity` (the forced-pattern
 parity bench: 14-15 minutes a corner), `make mismatch` (48 runs, 116 CPU-minutes, plus the balance
 bench for the noise at -20 C, 27), `make crossings` (33 CPU-minutes, and 27 for the startup bench
-again after its mend), `make scurve` (the S-curve: 11.3 CPU-minutes a run), `make tau8` (the
+again after its mend; about 10 minutes wall with six at once on the latch at mx = 8), `make scurve` (the S-curve: 11.3 CPU-minutes a run), `make tau8` (the
 eight-bank tau run: over 42 CPU-minutes, not yet finished on this latch). Results:
-`docs/crossings.md` and the design notes; the recorded runs not yet repeated on this latch are listed
-in signoff/pending.
+`docs/crossings.md` and the design notes. `make mismatch`, `make guards`, `make parity` and `make
+crossings` were repeated on the latch at mx = 8, mc = 4 (trees of f52dff7 to 95f4b28); `make tau8`
+has not finished a run on it (signoff/pending).
 
 ## Set-up and use
 

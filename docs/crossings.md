@@ -142,6 +142,21 @@ fs_cold runs through (peak 1.213 V, settled in 0.4 us), all eight cases hold at 
   corner (run C), 2.6 mV over the 3.6 V analog rail that the plan takes as the hv ceiling (design
   review F6); no row holds it. Where it occurs (which node, which case) was not looked for.
 
+### Repeated on the latch at mx = 8, mc = 4
+
+`signoff sim benches/recorded/crossings.toml latch_m noise shift island regload startup -j 6
+--corner ss,ff_hot_low,ss_bcs,ff_wcs,sf_cold,fs_cold --out build/crossings` on the tree of commit
+95f4b28 (the recipe of `make crossings`, six at once; about 10 minutes wall), schematic:
+
+- island_error: 18.366 mV at ff_hot_low (limit 18, as before: signoff/pending,
+  crossing_island_error); 10.24-14.78 mV at the other five.
+- ota_headroom: 174.5-242.6 mV (at least 150).
+- startup: peak 1.2431-1.2634 V, settle 32.4-82.8 us (fs_cold): both hold.
+- cross_latch_tau (latch_m on its fixed 0.92 V): 165.39 ps at ss and ss_bcs (the same figure as the
+  latch_tau_floor row at ss, -20 C: signoff/pending), 47.4 ps at ff_hot_low and ff_wcs, 77.0 ps at
+  sf_cold, 82.5 ps at fs_cold.
+- cross_noise: 1.0013-1.0502 (0.667-1.5). cross_shift: 24 of 24 at all six.
+
 ## 2. Mismatch of the latch units
 
 ### What was run
