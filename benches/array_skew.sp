@@ -1,4 +1,5 @@
 Ridge array_skew: systematic balance skew of each of the 16 units of the drawn array
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * The array alone (extracted under signoff run; --schematic for the schematic), no mismatch, no
 * noise, on a bench island at code 0: 0.95 V through 10 ohm into 30 pF of cap_cmim.
 * Each unit's SN and RN come from their own bench sources (80 ps edges, 100 ohm), RN sk<i> after SN.

@@ -1,4 +1,5 @@
 Ridge balance: balance skew of one latch against the observe select and its XOR partner's state
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * F1: latch 4's balance skew (the SN-RN skew at which it resolves either way, found by bisection)
 * with SEL = 4 (observed), SEL = 5 (its level-1 partner observed) and SEL = 12 (the far half).
 * F4: the same with SEL = 12 and its level-1 XOR partner, latch 5, forced to resolve 0, then 1

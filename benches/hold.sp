@@ -1,4 +1,6 @@
 Ridge hold: sampling edge against the latch reset at codes 0 and 7, 3 clocks each
+* Hand-written; its 128 forcing currents are in benches/inc/hold_force.inc, written by
+* benches/gen/make_macro_inc.py (make benches).
 * Whole macro on transistors from initial conditions with CLK low (review F7). The latches are set by
 * bench currents to a known pattern: latch 0 of bank 0 resolves Q = 0, all others Q = 1. So the
 * parity is 1 in evaluate and 0 in reset (128 ones), and OBS (latch 0 selected) is 0 in evaluate and
@@ -69,134 +71,7 @@ cobs obs 0 10f                 ; estimated load: counter D pin and ~50 um of wir
 * which the regulator can only source (64 uA of extra island load in all). Off at the DC point
 * (it would make it harder to find), on from 60 ns, well before the first evaluate edge
 
-if0_0 xdut.xcore.xb0.xa.q0 0 pwl(0 0 50n 0 60n 0.5u)
-if0_1 xdut.xcore.xb0.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if0_2 xdut.xcore.xb0.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if0_3 xdut.xcore.xb0.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if0_4 xdut.xcore.xb0.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if0_5 xdut.xcore.xb0.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if0_6 xdut.xcore.xb0.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if0_7 xdut.xcore.xb0.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if0_8 xdut.xcore.xb0.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if0_9 xdut.xcore.xb0.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if0_10 xdut.xcore.xb0.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if0_11 xdut.xcore.xb0.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if0_12 xdut.xcore.xb0.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if0_13 xdut.xcore.xb0.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if0_14 xdut.xcore.xb0.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if0_15 xdut.xcore.xb0.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if1_0 xdut.xcore.xb1.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if1_1 xdut.xcore.xb1.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if1_2 xdut.xcore.xb1.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if1_3 xdut.xcore.xb1.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if1_4 xdut.xcore.xb1.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if1_5 xdut.xcore.xb1.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if1_6 xdut.xcore.xb1.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if1_7 xdut.xcore.xb1.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if1_8 xdut.xcore.xb1.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if1_9 xdut.xcore.xb1.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if1_10 xdut.xcore.xb1.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if1_11 xdut.xcore.xb1.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if1_12 xdut.xcore.xb1.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if1_13 xdut.xcore.xb1.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if1_14 xdut.xcore.xb1.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if1_15 xdut.xcore.xb1.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if2_0 xdut.xcore.xb2.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if2_1 xdut.xcore.xb2.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if2_2 xdut.xcore.xb2.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if2_3 xdut.xcore.xb2.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if2_4 xdut.xcore.xb2.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if2_5 xdut.xcore.xb2.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if2_6 xdut.xcore.xb2.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if2_7 xdut.xcore.xb2.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if2_8 xdut.xcore.xb2.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if2_9 xdut.xcore.xb2.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if2_10 xdut.xcore.xb2.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if2_11 xdut.xcore.xb2.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if2_12 xdut.xcore.xb2.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if2_13 xdut.xcore.xb2.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if2_14 xdut.xcore.xb2.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if2_15 xdut.xcore.xb2.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if3_0 xdut.xcore.xb3.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if3_1 xdut.xcore.xb3.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if3_2 xdut.xcore.xb3.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if3_3 xdut.xcore.xb3.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if3_4 xdut.xcore.xb3.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if3_5 xdut.xcore.xb3.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if3_6 xdut.xcore.xb3.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if3_7 xdut.xcore.xb3.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if3_8 xdut.xcore.xb3.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if3_9 xdut.xcore.xb3.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if3_10 xdut.xcore.xb3.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if3_11 xdut.xcore.xb3.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if3_12 xdut.xcore.xb3.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if3_13 xdut.xcore.xb3.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if3_14 xdut.xcore.xb3.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if3_15 xdut.xcore.xb3.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if4_0 xdut.xcore.xb4.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if4_1 xdut.xcore.xb4.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if4_2 xdut.xcore.xb4.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if4_3 xdut.xcore.xb4.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if4_4 xdut.xcore.xb4.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if4_5 xdut.xcore.xb4.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if4_6 xdut.xcore.xb4.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if4_7 xdut.xcore.xb4.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if4_8 xdut.xcore.xb4.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if4_9 xdut.xcore.xb4.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if4_10 xdut.xcore.xb4.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if4_11 xdut.xcore.xb4.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if4_12 xdut.xcore.xb4.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if4_13 xdut.xcore.xb4.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if4_14 xdut.xcore.xb4.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if4_15 xdut.xcore.xb4.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if5_0 xdut.xcore.xb5.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if5_1 xdut.xcore.xb5.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if5_2 xdut.xcore.xb5.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if5_3 xdut.xcore.xb5.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if5_4 xdut.xcore.xb5.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if5_5 xdut.xcore.xb5.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if5_6 xdut.xcore.xb5.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if5_7 xdut.xcore.xb5.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if5_8 xdut.xcore.xb5.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if5_9 xdut.xcore.xb5.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if5_10 xdut.xcore.xb5.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if5_11 xdut.xcore.xb5.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if5_12 xdut.xcore.xb5.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if5_13 xdut.xcore.xb5.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if5_14 xdut.xcore.xb5.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if5_15 xdut.xcore.xb5.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if6_0 xdut.xcore.xb6.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if6_1 xdut.xcore.xb6.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if6_2 xdut.xcore.xb6.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if6_3 xdut.xcore.xb6.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if6_4 xdut.xcore.xb6.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if6_5 xdut.xcore.xb6.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if6_6 xdut.xcore.xb6.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if6_7 xdut.xcore.xb6.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if6_8 xdut.xcore.xb6.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if6_9 xdut.xcore.xb6.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if6_10 xdut.xcore.xb6.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if6_11 xdut.xcore.xb6.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if6_12 xdut.xcore.xb6.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if6_13 xdut.xcore.xb6.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if6_14 xdut.xcore.xb6.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if6_15 xdut.xcore.xb6.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
-if7_0 xdut.xcore.xb7.xa.qb0 0 pwl(0 0 50n 0 60n 0.5u)
-if7_1 xdut.xcore.xb7.xa.qb1 0 pwl(0 0 50n 0 60n 0.5u)
-if7_2 xdut.xcore.xb7.xa.qb2 0 pwl(0 0 50n 0 60n 0.5u)
-if7_3 xdut.xcore.xb7.xa.qb3 0 pwl(0 0 50n 0 60n 0.5u)
-if7_4 xdut.xcore.xb7.xa.qb4 0 pwl(0 0 50n 0 60n 0.5u)
-if7_5 xdut.xcore.xb7.xa.qb5 0 pwl(0 0 50n 0 60n 0.5u)
-if7_6 xdut.xcore.xb7.xa.qb6 0 pwl(0 0 50n 0 60n 0.5u)
-if7_7 xdut.xcore.xb7.xa.qb7 0 pwl(0 0 50n 0 60n 0.5u)
-if7_8 xdut.xcore.xb7.xa.qb8 0 pwl(0 0 50n 0 60n 0.5u)
-if7_9 xdut.xcore.xb7.xa.qb9 0 pwl(0 0 50n 0 60n 0.5u)
-if7_10 xdut.xcore.xb7.xa.qb10 0 pwl(0 0 50n 0 60n 0.5u)
-if7_11 xdut.xcore.xb7.xa.qb11 0 pwl(0 0 50n 0 60n 0.5u)
-if7_12 xdut.xcore.xb7.xa.qb12 0 pwl(0 0 50n 0 60n 0.5u)
-if7_13 xdut.xcore.xb7.xa.qb13 0 pwl(0 0 50n 0 60n 0.5u)
-if7_14 xdut.xcore.xb7.xa.qb14 0 pwl(0 0 50n 0 60n 0.5u)
-if7_15 xdut.xcore.xb7.xa.qb15 0 pwl(0 0 50n 0 60n 0.5u)
+.include benches/inc/hold_force.inc
 .save v(vdd) v(xdut.ck_ff) v(xdut.d_rnd) v(xdut.d_obs) v(xdut.visl)
 * KLU: the sparse default takes several times longer on the ~6,000 transistors of the macro
 .options klu

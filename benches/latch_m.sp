@@ -1,4 +1,5 @@
 Ridge latch_m: regeneration time constant of one latch against its cross-coupled width multiple
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * One ridge_latch with its real loads: a ridge_tap on each output; Q's T1 drives a level-1 XOR input
 * and QB's T1 a shadow XOR input, each XOR loaded by one input of a next-level XOR; each T2 drives one
 * observe-tree TG (Q side on, QB side its dummy). Island held at 0.95 V less 30 mV of edge droop.
@@ -56,7 +57,7 @@ xgbs no d0 0 isl isl 0 ridge_tgate
 
 * Newton's tolerance: the imbalance a 0.01 ps skew leaves is ~0.1 mV, at reltol = 1e-4 of the nodes'
 * ~0.9 V, so that the local slopes spread by up to 4% from the solver alone (design notes: tau
-* plateau's numerical spread); 1e-6 holds them within about 1%
+* read on its plateau); 1e-6 holds them within about 1%
 .options method=gear reltol=1e-6
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 * Ridge loop: island regulator loop gain and phase margin, Tian probe at the OTA output
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 *
 * Figure (Ridge architecture, Design decisions: Loop; review F3, F5, F14):
 *   pm_deg   worst phase margin of codes 0 and 7 at both load ends (locked: >= 45 deg)

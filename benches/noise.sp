@@ -1,4 +1,5 @@
 Ridge noise: white noise of a latch at its metastable point against kT/C of its differential mode
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * One ridge_latch with its real loads (taps, XOR inputs, observe TGs as in latch_m), clock high on
 * SN and RN, so both NANDs sit at their switching threshold, the point that the latch leaves at each
 * decision. Three copies of that circuit (estimates from .ac and .noise, stated as such: ngspice has

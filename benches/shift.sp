@@ -1,4 +1,5 @@
 Ridge shift: both level shifters with their next stage, both directions, at the rail crossings
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * ridge_lshift: island 0.95 / 1.20 V into core 1.08 / 1.32 V, driving a sg13g2_dfrbp_1 D pin.
 * ridge_hvshift: core 1.08 / 1.32 V into analog 3.0 / 3.6 V, driving the trim-mux gates of a
 * ridge_divider (T0 and T0B), the load it has inside the regulator.

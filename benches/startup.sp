@@ -1,4 +1,5 @@
 * Ridge startup: island regulator in every order of rail, bias and reference arrival, and on trim steps
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 *
 * Figures (Ridge architecture, Design decisions: Start-up and mode changes; review F6, F9):
 *   peak_v     highest VISL over all cases (locked: <= 1.32 V, the lv devices' ceiling)

@@ -1,4 +1,5 @@
 Ridge tau: regeneration time constant of a latch in its extracted array, one bank, code 0, read on its plateau
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * One bank as in the core: the drawn array ridge_array16 (extracted under signoff) inside its bank's
 * clock buffer (ridge_bank_ckbuf) and trees (ridge_bank_trees), with the bank's MOS decoupling, on a
 * bench island at code 0 (0.95 V). The island is fed through Rsup, slow against the regeneration
@@ -16,7 +17,7 @@ Ridge tau: regeneration time constant of a latch in its extracted array, one ban
 * the bank edge, as nearly every latch of the macro does (a near-balance latch resolves last). So
 * the test latch regenerates on the island after the whole edge's droop, with no neighbour
 * switching during its regeneration: the island's lowest level, the conservative reading (design
-* notes: tau bench's neighbours). The test unit has no noise.
+* notes: tau read on its plateau). The test unit has no noise.
 * Reading (Ridge design review, R9): the test unit's balance skew s0 (RN after SN at which it
 * resolves either way) by bisection over +-1 ps (14 halvings, 0.12 fs); then the delay from SN (50%)
 * to QX crossing half the island at s0 + 0.01, 0.02, 0.05, 0.1, 0.2 and 0.3 ps. slope_K is the local
@@ -41,7 +42,7 @@ Ridge tau: regeneration time constant of a latch in its extracted array, one ban
 
 .param visl=0.95 vck=0.95 skew=0 t0=1.1n tedge=80p
 * the test latch's edge comes tdel after the bank clock net's: the island has then taken the whole
-* edge's droop and the neighbours have resolved (design notes: tau bench's neighbours)
+* edge's droop and the neighbours have resolved (design notes: tau read on its plateau)
 .param tdel=1.5n
 .csparam tdelc={tdel}
 * island cap_cmim: one eighth of the regulator's xcl (14 x 100 um x 100 um), drawn here as one
@@ -111,7 +112,7 @@ inz15 xa.q15 0 pwl(0 0 1.2n 0 1.25n 5u)
 .options sparse
 * Newton's tolerance: the imbalance a 0.01 ps skew leaves is ~0.1 mV, at reltol = 1e-4 of the nodes'
 * ~0.9 V, so that the local slopes spread by up to 6% from the solver alone (design notes: tau
-* plateau's numerical spread); 1e-6 holds them within about 1%
+* read on its plateau); 1e-6 holds them within about 1%
 .options reltol=1e-6
 .control
 set num_threads=1

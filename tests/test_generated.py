@@ -32,7 +32,7 @@ def test_every_include_says_it_is_generated():
 
 def test_decks_include_every_generated_file():
     decks = ""
-    for deck in ("macro.sp", "power.sp", "parity.sp"):
+    for deck in ("macro.sp", "power.sp", "parity.sp", "hold.sp"):
         with open(os.path.join(ROOT, "benches", deck)) as f:
             decks += f.read()
     for rel in gen.all_files():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the machine-typed parts of the whole-macro decks (benches/macro.sp, benches/power.sp)
-into include files under benches/inc/. The decks themselves are hand-written and .include these.
+"""Writes the machine-typed parts of the whole-macro decks (benches/macro.sp, benches/power.sp,
+benches/parity.sp, benches/hold.sp) into include files under benches/inc/. The decks themselves are
+hand-written and .include these.
 
     python3 benches/gen/make_macro_inc.py                      the committed includes (40 and 10 clocks)
     python3 benches/gen/make_macro_inc.py --check              exit 1 if a committed include differs
@@ -466,11 +467,28 @@ def parity_files():
     return {"parity_force.inc": parity_force_lines(), "parity_meas.inc": meas, "parity_tran.inc": lines}
 
 
+# --- hold bench (benches/hold.sp) --------------------------------------------------------------
+def hold_force_lines():
+    """The hold bench's known latch pattern: latch 0 of bank 0 resolves Q = 0, every other latch
+    Q = 1, set by 0.5 uA drawn out of the node that must fall (from 60 ns on)."""
+    lines = header("the hold bench's forcing currents")
+    lines += [
+        "* 0.5 uA drawn out of the node of each latch that must fall: Q of latch 0 in bank 0, QB of",
+        "* every other latch. Off at the start, on from 60 ns, before the first evaluate edge.",
+    ]
+    for b in range(BANKS):
+        for i in range(PER_BANK):
+            node = "q" if (b, i) == (0, 0) else "qb"
+            lines.append(f"if{b}_{i} xdut.xcore.xb{b}.xa.{node}{i} 0 pwl(0 0 50n 0 60n 0.5u)")
+    return lines
+
+
 def all_files():
     files = {}
     files.update(macro_files(40))
     files.update(power_files(10))
     files.update(parity_files())
+    files["hold_force.inc"] = hold_force_lines()
     return {os.path.join(INC, name): "\n".join(lines) + "\n" for name, lines in files.items()}
 
 

@@ -1,4 +1,5 @@
 Ridge S-curve: one latch's decisions against skew under seeded white noise (probit check of sigma_n)
+* Hand-written (no part of this deck is generated); one bench, its rows in signoff/ridge.toml or benches/recorded/.
 * One ridge_latch with its real loads (taps, XOR inputs, observe TGs, as in the noise bench), island
 * held at 0.95 V (code 0), schematic. One decision a transient, each from the DC point in reset
 * (clock low): SN rises at t0, RN 'skew' later (80 ps edges through 1 kohm, as in latch_m); the

@@ -54,10 +54,10 @@ capacitance-only extraction (every deck that instantiates the array), "schematic
 | R4 | Two of six macro runs stop in the solver at the latches' reset | pacing placed from the island clock's edges (after each rising edge breakpoints every 160 ps from 0.9 to 3.78 ns and every 340 ps from 4.1 to 7.5 ns; after each falling edge every 430 ps from 0.9 to 9.5 ns, which covers the reset behind the delay cells and the trees behind it; steps in a window at most about 0.4 of the spacing); `.ic` of the reworked regulator limited to its slow nodes | met: with the respaced pacing (design notes: a 40-clock run does not finish in 90 minutes) all six 40-clock runs of the `.ci/run` of commit 1ad5780 finished (77-84 minutes with eight runs at once), 0 bit errors and 0 observe errors each, 11-29 parity changes, droop at most 25.5 mV; the two runs that stopped in the first cut (ff sample 2 at 2.404 us, ss sample 2 at 9.605 us) ran through there and in a signoff sim of ss and ff before it. The power bench, at code 7, stopped in its first regeneration with the new spacing and keeps the first one (design notes) |
 | R5 | The review's guards do not run in CI | project rows select_balance, neighbour_balance (F1, F4), hold_margin (F7), shifter_flips (F8), noise_ktc (F11), ota_headroom (F10), ota_pole_ratio (F5, F14), loop_replica, island_droop (F13), latch_tau_floor (F12): every one in `signoff/ridge.toml`, so CI runs each | extracted where the bench holds the array: neighbour_shift_sigma 0.0021 / 0.079 / 0.0016 and sel_shift_sigma 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (met; the schematic's 0.122 at ss is gone); ota_pole_ratio 7.67 / 6.19 / 10.24 (met); ota_headroom 212 / 225 / 186 mV (met); loop_replica below 5e-10 mV; in the `.ci/run` of commit ad24ea4 every one of these rows was run: shifter_flips 24 of 24, noise_ktc 0.971-1.044, latch_tau_floor 135.8 ps, hold_margin 2301.3 ps; island_droop (the macro runs) was first measured in the `.ci/run` of commit 1ad5780: 25.5 mV worst, at ff. Since that run, select_balance, neighbour_balance and hold_margin are a recorded make target (`make guards`, benches/recorded/guards.toml), as the CPU table does not hold them (README) |
 | R6 | The function rows pass with a parity-tree input missing | `parity` bench: the 128-latch core on a bench island, latch states forced by bench currents (two all-zero cycles, a walking thermometer through the 16 inputs of bank 0, then one latch in each of banks 1-7); PAR and RND checked each cycle; project rows parity_errors (= 0) and parity_inputs (24 of 24 inputs seen to flip both) | met at tt, ss and ff (`make parity`, extracted arrays; recorded, not in CI): parity_errors 0 and inputs_toggled 24 of 24 at each corner on the tree of commit 27adf98 (latch mx = 8, mc = 4; 14-15 minutes a run), as on that of 1ad5780 (28-31 minutes a run); the bench is paced after each clock edge at reltol 1e-3 and starts from `uic` (design notes: parity bench stopped at the clock edges) |
-| R7 | Script-typed decks without their script | `benches/gen/make_macro_inc.py` and `benches/gen/make_tau_inc.py` write every machine-typed part (pacing, noise sources, select sequence, saves, records, forced patterns, tau banks) into `benches/inc/*.inc`, each headed GENERATED; the decks are hand-written and short; `tests/test_generated.py` fails if an include differs from what its script writes | the decks: macro.sp 81 lines, power.sp 92, parity.sp 67, tau.sp 148; the test passes (pytest, this tree) |
+| R7 | Script-typed decks without their script | `benches/gen/make_macro_inc.py` and `benches/gen/make_tau_inc.py` write every machine-typed part (pacing, noise sources, select sequence, saves, records, forced patterns, the hold bench's forcing currents, tau banks) into `benches/inc/*.inc`, each headed GENERATED; the decks are hand-written and short; `tests/test_generated.py` fails if an include differs from what its script writes | the decks: macro.sp 81 lines, power.sp 92, parity.sp 67, tau.sp 148; the test passes (pytest, this tree) |
 | R8 | CI time grows with every remaining part | the README's CPU table from timed runs; the whole `.ci/run` on a clean clone | the `.ci/run` of commit 1ad5780: about 660 CPU-minutes, 98.2 min wall on 8 cores, over the 90-minute budget (the limit is 120); it ended SIGNOFF FAIL on the power bench's stopped sample 2, mended after it (not yet run whole again). Per-bench table: README |
-| R9 | Both τ benches read τ off its plateau | `tau` (one bank: the extracted array in its bank's schematic clock buffer and trees, bench island at 0.95 V through 1 kOhm with one eighth of the island's cap_cmim and the bank's MOS decoupling) and `latch_m`: the unit's balance skew s0 first (bisection, its noise off), delays at s0 + 0.01 to 0.3 ps, the five local slopes and their spread printed, τ only if the spread is at most 3%; `.options reltol=1e-6` in both decks (design notes: tau plateau's numerical spread) | the `.ci/run` of db2c93a (and signoff sim before it, same figures), ss, extracted, latch at mx = 8, mc = 4, bank decoupling m = 80: tau_ps 140.87 ps at -20 C (slopes 140.82-140.95, spread 0.09%, island 0.9361 V at the edge, droop 14.1 mV) and 89.33 ps at 85 C (0.49%): met; latch_tau_floor 165.39 ps at -20 C (0.61%) and 96.68 ps at 85 C on its fixed 0.92 V: not met (signoff/pending). The old latch on the same bench: 171.00 / 102.61 ps; latch_m 186.32 / 102.73 ps |
-| R10 | The latch misses 150 ps at ss, -20 C | three recorded attempts on the tau bench, each drawn (gdstk, `--set`), extracted and run (design notes: tau attempts): A1 mx = mc = 8; A2 A1 with three times the bank decoupling; A3 mx = 8, mc = 4 (kept) | A1 141.72 ps, A2 136.75 ps, A3 140.87 ps at -20 C (89.33 ps at 85 C): the row is met with 6.1% margin, not the 10% aimed at; array 191.78 x 10.8 um (+20%), 35% more charge per rising edge; τ against island voltage 0.92-1.20 V in the design notes; no well bias block was built |
+| R9 | Both τ benches read τ off its plateau | `tau` (one bank: the extracted array in its bank's schematic clock buffer and trees, bench island at 0.95 V through 1 kOhm with one eighth of the island's cap_cmim and the bank's MOS decoupling) and `latch_m`: the unit's balance skew s0 first (bisection, its noise off), delays at s0 + 0.01 to 0.3 ps, the five local slopes and their spread printed, τ only if the spread is at most 3%; `.options reltol=1e-6` in both decks (design notes: tau read on its plateau) | the `.ci/run` of db2c93a (and signoff sim before it, same figures), ss, extracted, latch at mx = 8, mc = 4, bank decoupling m = 80: tau_ps 140.87 ps at -20 C (slopes 140.82-140.95, spread 0.09%, island 0.9361 V at the edge, droop 14.1 mV) and 89.33 ps at 85 C (0.49%): met; latch_tau_floor 165.39 ps at -20 C (0.61%) and 96.68 ps at 85 C on its fixed 0.92 V: not met (signoff/pending). The old latch on the same bench: 171.00 / 102.61 ps; latch_m 186.32 / 102.73 ps |
+| R10 | The latch misses 150 ps at ss, -20 C | three recorded attempts on the tau bench, each drawn (gdstk, `--set`), extracted and run (design notes: tau read on its plateau): A1 mx = mc = 8; A2 A1 with three times the bank decoupling; A3 mx = 8, mc = 4 (kept) | A1 141.72 ps, A2 136.75 ps, A3 140.87 ps at -20 C (89.33 ps at 85 C): the row is met with 6.1% margin, not the 10% aimed at; array 191.78 x 10.8 um (+20%), 35% more charge per rising edge; τ against island voltage 0.92-1.20 V in the design notes; no well bias block was built |
 | R11 | σn inflated; its guard could not fail | `noise`: the differential mode (Q and QB untied): Cd from the port's admittance, in_d_na; noise_ktc compares the noise the project uses with sqrt(γ kT/Cd); `balance`: the current from the SN edge, the reset's kT/Cd in quadrature; the S-curve (`make scurve`, benches/recorded/scurve.sp, ridge/probit.py) | noise_ktc 1.011 / 1.001 / 1.050 at tt / ss / ff (mx = 8; met); scratch copies with a wrong capacitance read 0.60-0.61 and 1.71-1.87 (fail). balance, ss, -20 C, mx = 4: σn 0.240 ps (evaluate 0.201, reset 0.130; was 0.467); mx = 8, mc = 4: σn 0.196 / 0.309 / 0.430 ps at ss / tt / ff, select_balance 0.0050 / 0.0032 / 0.0023 σn and neighbour_balance 0.0399 / 0.0126 / 0.0045 σn (met; at ss with mx = 4 it read 0.179). S-curve (ss, -20 C, mx = 4): 0.341 ± 0.018 ps, evaluate only 0.211 ± 0.011 ps: the evaluate part agrees, balance's reset part is 2x low (open, signoff/pending). σs/σn at mx = 8 (`make mismatch` repeated, docs/crossings.md): about 4.1 / 2.8 at codes 0 / 7 against the balance bench's σn, about 2.9 / 2.0 with the S-curve's factor: under 13, not near 10 (signoff/pending, sigma_ratio) |
 | R12 | CI can't hold the rest of the specification | the tau row on one bank (9-10 CPU-minutes a run in CI, was 43-70); the eight-bank run a recorded target (`make tau8`); the array's sign-off beside the main one in `make check`; the README's CPU table with the runs still to come reserved by estimate | the `.ci/run` of db2c93a on a clean clone: 48.3 minutes wall on 8 cores (353 CPU-minutes of user time; the slowest macro run 47.9 minutes, everything but the macro about 105 CPU-minutes, about 175 with the reserve for the parts still to come): within 90 minutes. Per-bench table: README |
 | R13 | Production sits at code 7, where the macro never ran | the macro's mismatch sample 2 runs at code 7 (TRIM set in `.control` from the seed); every whole-macro run (macro, power) waits a 20 us clock-free pre-roll before its first edge and prints the island there (visl_rise_0); island capacitance raised for the droop (cap_cmim 11 to 14 plates, bank decoupling m = 40 to 80); the island figures printed only from a run that reached its end | the `.ci/run` of db2c93a (extracted): all six runs 0 bit errors and 0 observe errors over 39 checked cycles, 18-26 parity changes; island at the first edge 0.954-0.971 V at code 0 and 1.216-1.222 V at code 7 (the start from initial conditions had left it 70-120 mV high); droop 16.9-24.5 mV at code 0 and 22.9 / 27.0 / 33.1 mV at code 7 at ss / tt / ff: island_droop not met at ff, code 7 (signoff/pending; two attempts in the design notes: droop over its budget at code 7). The code-7 stop at ss (2 ns after a falling edge, node ibias) mended by the 0.2 ns reset spacing. hold_margin (`make guards`) runs both codes: 2458.4 ps at code 7, 3297.3 ps at code 0 (ff, 85 C, VDD 1.08 V, latch mx = 8, tree of 27adf98; met); its bench is not yet pre-rolled (signoff/pending) |
