@@ -61,9 +61,11 @@ rules: layout
 	$(PYTHON) -m ridge.ihp_rules build/layout/ridge_array16.gds
 
 # The include files of benches/macro.sp and benches/power.sp (pacing, noise sources, select
-# sequence, saves, per-latch records); tests/test_generated.py checks that they are up to date.
+# sequence, saves, per-latch records) and of the eight-bank tau deck (benches/recorded/tau8.sp);
+# tests/test_generated.py checks that they are up to date.
 benches:
 	$(PYTHON) benches/gen/make_macro_inc.py
+	$(PYTHON) benches/gen/make_tau_inc.py
 
 # Recorded runs outside CI (results, failures too, in docs/design-notes.md and docs/crossings.md).
 # The balance skew of 32 extracted units (two mismatch samples of the 16-unit array) by bisection,

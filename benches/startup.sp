@@ -16,13 +16,15 @@
 *   5 VDD lost while VDDA is up: code 7 -> default 0 at 30 us, clock stopped (no core rail)
 *   6 TRIM 0 -> 7 while clocked
 *   7 TRIM 7 -> 0 while clocked
-*   8 TRIM 7 -> 0 with the clock stopped: only the divider (1.5 uA at 1.2 V) pulls the island down
+*   8 TRIM 7 -> 0 with the clock stopped: only the divider (3.0 uA at 1.2 V) pulls the island down
 * Island load. The core at rest is stood in for by its capacitance (cload: the banks' MOS
-* decoupling, 8 x 6.8 pF in ridge_bank; the latches' own node capacitance is left out) until the core itself is run here; its leakage is left out, which is the slow case
-* for the 7 -> 0 steps. While clocked, a bench load reproduces the core's charge per clock edge at
-* 2.5 MHz: 4.5 pC on the rising edge and 3.5 pC on the falling one at 1.2 V (about 8 pC a cycle,
-* Ridge architecture, Design decisions: Edge charge and droop), scaled with VISL as the charge of
-* capacitances is; each edge is a 2 ns conductance pulse.
+* decoupling, 8 x 13.6 pF in ridge_bank; the latches' own node capacitance is left out) until the core itself is run here; its leakage is left out, which is the slow case
+* for the 7 -> 0 steps. While clocked, a bench load reproduces the core's charge per clock at
+* 2.5 MHz: 20.2 pC a cycle at 1.2 V, the largest the whole-macro runs measured (ff, code 7; 11.7 pC
+* at ss, code 0; the first cut's estimate was 8 pC), split 11.3 pC on the rising edge and 8.9 pC on
+* the falling one as the plan's first estimate split it (Ridge architecture, Design decisions: Edge
+* charge and droop), scaled with VISL as the charge of capacitances is; each edge is a 2 ns
+* conductance pulse.
 * Clocked cases are judged on VISL sampled just before each rising edge (the island recovered from
 * the previous edges), every 400 ns; the other cases on the same 400 ns grid.
 
@@ -34,7 +36,7 @@
 * --- case parameters (defaults: case 1) ---
 .param ta=1u tramp=10u tb=0 tv=0 vref0=0.6 td=0 tdl=1 vdd0=1
 .param ttrim=1 k0=7 k1=7 gr=0 gf=0
-.param cload=54p
+.param cload=109p
 
 * --- analog rail: ramp from ta over tramp, 1 Ohm of source and wiring resistance ---
 vdda vdda_s 0 pwl(0 0 {ta} 0 {ta+tramp} {vdda})
@@ -74,8 +76,8 @@ bclk visl 0 i = v(visl) * (v(gclkr) + v(gclkf))
 .control
 set num_threads=1
 * conductance amplitude for a charge Q at 1.2 V in a 2 ns pulse: G = Q / (1.2 V x 2 ns)
-let grc = 4.5e-12 / (1.2 * 2e-9)
-let gfc = 3.5e-12 / (1.2 * 2e-9)
+let grc = 11.3e-12 / (1.2 * 2e-9)
+let gfc = 8.9e-12 / (1.2 * 2e-9)
 set grv = "$&grc"
 set gfv = "$&gfc"
 set ok = 1

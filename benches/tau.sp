@@ -51,12 +51,12 @@ Ridge tau: regeneration time constant of a latch in its extracted array, one ban
 .param acl_um2={ncl*100*100/8}
 * the bank's MOS decoupling multiple (ridge_bank's XMDEC); a lever for the edge's droop is measured
 * here with --at mdec=... before the bank changes
-.param mdec=80
+.param mdec=160
 * --- bench island: code 0 through 1 kohm (x ~33 pF: 33 ns), 1/8 of the island's cap_cmim, the bank's MOS decoupling
 Vsup vsup 0 {visl}
 Rsup vsup isl 1k
 xcl isl 0 cap_cmim w={sqrt(acl_um2)*1e-6} l={sqrt(acl_um2)*1e-6} m=1
-XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m={mdec}   ; the bank's MOS decoupling, as in ridge_bank (m = 80, ~6.8 pF)
+XMDEC 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m={mdec}   ; the bank's MOS decoupling, as in ridge_bank (m = 160, ~13.6 pF)
 * --- top clock tree net: the bank edge at 1 ns through 100 ohm, the tree's wire load and the other seven bank buffers
 Vck ck_s 0 pwl(0 0 1n 0 {1n+80p} {vck})
 Rck ck_s ckt 100

@@ -121,9 +121,9 @@ xt qx0 qx1 qx2 qx3 qx4 qx5 qx6 qx7 qx8 qx9 qx10 qx11 qx12 qx13 qx14 qx15
 + bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7 bx8 bx9 bx10 bx11 bx12 bx13 bx14 bx15
 + bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bo8 bo9 bo10 bo11 bo12 bo13 bo14 bo15
 + PAR OBS S0 S0B S1 S1B S2 S2B S3 S3B VISL VSS ridge_bank_trees
-* --- island decoupling in the bank: MOS gate capacitance, ~6.8 pF (F13, beside the regulator's cap_cmim);
-*     m = 40 (3.4 pF) drooped 36.6 mV at ff, code 7 (R13). m = 160 (13.6 pF) would take the droop to
-*     about 27 mV by hand but left the island 7 -> 0 step with the clock stopped unsettled at 100 us at ss (only the
-*     divider's current discharges it; startup bench, design notes): m = 80
-XMDEC VSS VISL VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=80   ; gate on VISL: 1600 um2, ~6.8 pF; thick oxide, no gate leakage (lv: 2.4 uA a bank at ff 85 C); L = 2 um: channel RC < 0.1 ns
+* --- island decoupling in the bank: MOS gate capacitance, ~13.6 pF (F13, beside the regulator's cap_cmim);
+*     m = 40 (3.4 pF) drooped 36.6 mV at ff, code 7 (R13); m = 80 (6.8 pF) 33.1 mV. m = 160 needs the
+*     divider's doubled bleed (ridge_divider: 3 uA) to settle the island's 7 -> 0 step with the clock
+*     stopped within 100 us at ss (design notes: droop over its budget at code 7)
+XMDEC VSS VISL VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=160  ; gate on VISL: 3200 um2, ~13.6 pF; thick oxide, no gate leakage (lv: 4.8 uA a bank at ff 85 C); L = 2 um: channel RC < 0.1 ns
 .ends ridge_bank

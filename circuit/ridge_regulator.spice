@@ -11,7 +11,7 @@
 * middle of the Gm gate's range (ridge_ota), so the island stays within half a code step from 0 to
 * 40 uA of load.
 * Quiescent from VDDA besides the island current: bias 2 uA, OTA tail 8 uA, OTA replica 0.5 uA,
-* Gm branch I_isl/40, shifter detectors 0.7-1.5 uA for the three; the divider's 1.2-1.5 uA is part of
+* Gm branch I_isl/40, shifter detectors 0.7-1.5 uA for the three; the divider's 2.4-3.0 uA is part of
 * the island current.
 *
 * Ports: VDDA VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 VISL

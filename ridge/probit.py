@@ -18,6 +18,10 @@ start on the probits of the inner points). It prints
     probit_chi2, probit_dof, probit_p the sum of squared residuals, its degrees of freedom and its
                                       upper tail probability
     probit_over_static                sigma over the bench's sig_static_ps, where it printed one
+    probit_over_method                sigma over the bench's sig_method_ps (the balance bench's
+                                      sigma_n for that latch and that run's noise with the static
+                                      evaluate part; the bench now takes both parts by the
+                                      integral, sig_h_ps), where it printed one
 
 and the fit holds only if at least three bins are inside (0 < K < N), every |residual| <= 3 and
 probit_p >= 0.01; otherwise, or for a log that does not parse, it prints no figure and exits
@@ -35,6 +39,7 @@ BINS = 7
 
 _LINE = re.compile(r"^\s*scurve\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _STATIC = re.compile(r"^\s*sig_static_ps\s*=\s*(\S+)\s*$")
+_METHOD = re.compile(r"^\s*sig_method_ps\s*=\s*(\S+)\s*$")
 
 
 class ProbitError(Exception):
@@ -84,6 +89,18 @@ def parse(text):
     if not points:
         raise ProbitError("no scurve lines")
     return points, static
+
+
+def parse_method(text):
+    """sig_method_ps from a run.log's text, or None where it printed none."""
+    for line in text.splitlines():
+        m = _METHOD.match(line)
+        if m:
+            try:
+                return float(m.group(1))
+            except ValueError as e:
+                raise ProbitError(f"not a number: {line.strip()}") from e
+    return None
 
 
 def loglik(points, mu, sigma):
@@ -216,7 +233,7 @@ def bins(points):
     return [pts[edges[i]:edges[i + 1]] for i in range(nb)]
 
 
-def judge(points, static=None):
+def judge(points, static=None, method=None):
     """The figures (name -> value), or ProbitError where the model does not hold."""
     groups = bins(points)
     if len(groups) < MIN_INNER + 2:
@@ -252,6 +269,8 @@ def judge(points, static=None):
         raise ProbitError(f"chi2 {chi2:.2f} on {dof} dof (p = {fig['probit_p']:.3g}): the probit does not hold")
     if static is not None and static > 0:
         fig["probit_over_static"] = sigma / static
+    if method is not None and method > 0:
+        fig["probit_over_method"] = sigma / method
     return fig
 
 
@@ -259,8 +278,9 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(path) as f:
-            points, static = parse(f.read())
-        fig = judge(points, static)
+            text = f.read()
+        points, static = parse(text)
+        fig = judge(points, static, parse_method(text))
     except (OSError, ProbitError) as e:
         print(f"probit: {e}; no figures", file=sys.stderr)
         return 1

@@ -123,3 +123,18 @@ def test_five_skews_as_the_bench_echoes_them():
     assert fig["probit_sigma_ps"] == pytest.approx(0.28, rel=0.03)
     assert fig["probit_mu_ps"] == pytest.approx(0.01, abs=0.005)
     assert fig["probit_decisions"] == 1000
+
+
+def test_method_ratio_where_the_bench_printed_one():
+    # sig_method_ps (the balance bench's sigma_n for the run's latch and noise) gives
+    # probit_over_method; a log without it gives none
+    text = (CASES / "known.log").read_text()
+    assert pb.parse_method(text) is None
+    fig = pb.judge(*pb.parse(text), pb.parse_method(text))
+    assert "probit_over_method" not in fig
+    text += "sig_method_ps = 2.000000e-01\n"
+    assert pb.parse_method(text) == 0.2
+    fig = pb.judge(*pb.parse(text), pb.parse_method(text))
+    assert fig["probit_over_method"] == pytest.approx(1.5, rel=0.01)
+    with pytest.raises(pb.ProbitError):
+        pb.parse_method("sig_method_ps = x\n")

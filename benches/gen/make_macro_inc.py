@@ -470,16 +470,56 @@ def parity_files():
 # --- hold bench (benches/hold.sp) --------------------------------------------------------------
 def hold_force_lines():
     """The hold bench's known latch pattern: latch 0 of bank 0 resolves Q = 0, every other latch
-    Q = 1, set by 0.5 uA drawn out of the node that must fall (from 60 ns on)."""
+    Q = 1, set by 0.5 uA drawn out of the node that must fall, while CLK is high only."""
+    on = FIRST_RISE - 0.5
     lines = header("the hold bench's forcing currents")
     lines += [
         "* 0.5 uA drawn out of the node of each latch that must fall: Q of latch 0 in bank 0, QB of",
-        "* every other latch. Off at the start, on from 60 ns, before the first evaluate edge.",
+        "* every other latch. Each is on from 0.5 ns before every rising CLK edge (the latches release",
+        "* about 1.1 ns after CLK at ff) to 0.5 ns before the falling edge, so it sets the decision and",
+        "* loads nothing in reset: held on through reset, the 128 currents drew 64 uA out of the island",
+        "* through the latches' reset devices and held it 30 mV under its code at ff, code 0 (design",
+        "* notes: hold bench's forcing currents held the island under its code).",
     ]
     for b in range(BANKS):
         for i in range(PER_BANK):
             node = "q" if (b, i) == (0, 0) else "qb"
-            lines.append(f"if{b}_{i} xdut.xcore.xb{b}.xa.{node}{i} 0 pwl(0 0 50n 0 60n 0.5u)")
+            lines.append(f"if{b}_{i} xdut.xcore.xb{b}.xa.{node}{i} 0 "
+                         f"pulse(0 0.5u {fmt_ns(on)} 100p 100p {HALF - 0.2:g}n {PERIOD:g}n)")
+    return lines
+
+
+HOLD_CLOCKS = 3
+HOLD_EDGE_WINDOW = (0.0, 12.0, 0.1)   # ns after each CLK edge: the flip-flops' clock, both D pins
+HOLD_SPACING = 2.0                    # ns elsewhere in the clocked part (the deck's old step cap)
+
+
+def hold_pace_lines():
+    """The hold bench's pacing: the same clock-free pre-roll as the macro, then 3 clocks with the
+    old 2 ns step cap and 0.1 ns breakpoints over each edge's first 12 ns."""
+    start = FIRST_RISE - 10.0
+    stop = FIRST_RISE + HOLD_CLOCKS * PERIOD + 50.0
+    ts = [round(start + i * HOLD_SPACING, 6) for i in range(int((stop - start) / HOLD_SPACING) + 1)]
+    for k in range(2 * HOLD_CLOCKS + 1):
+        ts += window_times(FIRST_RISE + k * HALF, (HOLD_EDGE_WINDOW,))
+    ts = sorted(set(t for t in ts if t <= stop))
+    items = ["0 0"] + [f"{fmt_ns(t)} 0" for t in ts]
+    lines = header("the hold bench's pacing and run length")
+    lines += [
+        f"* The clock starts after the macro's {PRE_ROLL / 1000:.0f} us of clock-free pre-roll, so the island is",
+        "* settled at its code at the first edge (design notes: island above its code at the first",
+        f"* edges). Breakpoints every {HOLD_SPACING:g} ns over the {HOLD_CLOCKS} clocks and every "
+        f"{HOLD_EDGE_WINDOW[2] * 1000:.0f} ps over the first",
+        f"* {HOLD_EDGE_WINDOW[1]:g} ns after each CLK edge (the flip-flops' clock and both D pins move there);",
+        f"* before them the longest step is {TMAX} ns.",
+    ]
+    lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
+    lines.append("rpace pace 0 1meg")
+    lines.append("* the first rising CLK edge (the deck's clock source and its .control part read these)")
+    lines.append(f".param t_first={FIRST_RISE:.0f}n")
+    lines.append(f".csparam t_first_cs={FIRST_RISE * 1e-9:g}")
+    lines.append("* from initial conditions (benches/inc/reg_ic.inc)")
+    lines.append(f".tran 0.1n {stop:.0f}n 0 {TMAX}n uic")
     return lines
 
 
@@ -489,6 +529,7 @@ def all_files():
     files.update(power_files(10))
     files.update(parity_files())
     files["hold_force.inc"] = hold_force_lines()
+    files["hold_pace.inc"] = hold_pace_lines()
     return {os.path.join(INC, name): "\n".join(lines) + "\n" for name, lines in files.items()}
 
 

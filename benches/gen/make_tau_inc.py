@@ -86,7 +86,7 @@ def bank_lines(b):
     trees = taps["qx"] + taps["qo"] + taps["bx"] + taps["bo"]
     out += wrap(f"xt{b}", trees + [f"par{b}", f"obs{b}", "0", "isl", "0", "isl", "0", "isl", "0",
                                    "isl", "isl", "0", "ridge_bank_trees"])
-    out.append(f"xmdec{b} 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=80")
+    out.append(f"xmdec{b} 0 isl 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=160")
     for i in range(16):
         if i != TEST_UNIT:
             out.append(f"gn{b}_{i} 0 xa{b}.q{i} nz{i} 0 1u")

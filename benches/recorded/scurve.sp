@@ -17,9 +17,9 @@ Ridge S-curve: one latch's decisions against skew under seeded white noise (prob
 * ts = 20 ps puts the first null at 50 GHz, far above the latch's bandwidth (its regenerating pole
 * gd/(2 pi Cd) is ~1.1 GHz at ss: the held samples' sinc^2 is 0.998 there); the density is the
 * .noise fit's white level, held flat above ~5 GHz (an estimate). t0 = 1 ns of reset with the
-* noise on before the edge: ~8 time constants of the Q - QB port in reset (at ss, mx = 4, 5.12 fF
-* over 41 uS, 124 ps: the noise bench's copy C read as its copy B is, in a scratch run), and the
-* variance settles as exp(-2 t / tau): stationary at the release.
+* noise on before the edge: 4.2 time constants of the Q - QB port in reset (at ss, mx = 8, 9.74 fF
+* over 41.1 uS, 237 ps: 2b's tau_reset_ps), and the variance settles as exp(-2 t / tau): within
+* 2.2e-4 of stationary at the release.
 * Each transient draws new noise: the noise sources are re-seeded (from signoff's run seed) only
 * when the circuit is reloaded ('reset'), and the S-curve's transients run without one, the skew
 * changed by 'alter' on RN's source.
@@ -27,6 +27,24 @@ Ridge S-curve: one latch's decisions against skew under seeded white noise (prob
 *  1. s0_ps, the balance skew with the noise off (bisection over +-2 ps, 16 halvings).
 *  2. sig_static_ps, the balance bench's evaluate method on this latch: a step of in_d (ind, the
 *     noise bench's in_d_na) into Q at the SN edge, the balance skew's shift times sqrt(2).
+*  2b. sig_reset_ps, the balance bench's reset method on this latch, for the density the S-curve
+*     injects: sig_reset^2 = (Br/2) * integral of h(t)^2 dt up to tsw = t0 + tedge/2 (where the
+*     noise switches to the evaluate density), Br = snr/2 the Q-QB port's one-sided density
+*     (a current snr into each node, independent), h(t) the decision's skew per unit of
+*     differential charge from QB into Q at t (a 2 ps pulse, 4 uA, 12 uA at 100 ps and more
+*     before the edge, centred on t0 + tp, each run at s0; its response in Q - QB at the time tm
+*     when a run 'dsk' = 0.2 ps below s0 last rises through 50 mV, over that of the +-dsk runs),
+*     trapezoids over the pulse centres and before the first h(first)^2 tau/2, tau = Cd/gr of the
+*     port in reset (.ac of a 1 A ac current from QB into Q at the DC point, 100 MHz; tau_scan_ps,
+*     the decay of h over the pulses 300 to 100 ps before the edge, is printed beside it).
+*     sig_method_ps = sqrt(sig_static^2 + rnz sig_reset^2), the balance bench's sigma_n for this
+*     latch and this run's noise as it was with the static evaluate part (the bench now takes both
+*     parts by the integral: sig_h_ps below); sig_reset_pulse_ps is the reset weight used before (largest h
+*     times sqrt(kT Cd)). The scan is echoed (hscan <tp, ps> <ps per mV>). sig_eval_h_ps, the
+*     evaluate part by the same integral: (sne/4) * integral of h^2 from tsw on (pulses out to
+*     350 ps, 12 and 24 uA from 170 ps on; after the last h(last)^2 tau_e/2, tau_e the decay of h
+*     over the last four pulses, tau_eval_scan_ps); sig_h_ps = sqrt(sig_eval_h^2 + rnz sig_reset^2),
+*     the balance bench's sigma_n now.
 *  3. The S-curve, noise on: nper decisions at each of five skews s0 + m g, m = -1.6, -0.8, 0, 0.8,
 *     1.6, g = 1.2 sig_static (the scale it is expected on), the skews in blocks. Q - QB
 *     is read 0.2 ns before the clock falls (tev = 3 ns, ~19 tau at ss, -20 C): Q high, Q low or
@@ -47,7 +65,8 @@ Ridge S-curve: one latch's decisions against skew under seeded white noise (prob
 .include circuit/ridge_tgate.spice
 
 .param visl=0.95 skew=0 t0=1n tedge=80p tev=3n ts=20p
-.param sne=0 snr=0 ind=0 iinj=0 gn=0 gr=0 rnz=1 nper=200 maxund=3
+.param sne=0 snr=0 ind=0 iinj=0 gn=0 gr=0 rnz=1 nper=200 maxund=3 ipul=0 tp=0
+.csparam tsw_c={t0+tedge/2}
 .csparam sne_c={sne}
 .csparam snr_c={snr}
 .csparam ind_c={ind}
@@ -87,6 +106,10 @@ Bnq 0 q i = v(nzq) * (v(sn_s) > {0.5*visl} ? {gn} : {gr})
 Bnb 0 qb i = v(nzb) * (v(sn_s) > {0.5*visl} ? {gn} : {gr})
 * the balance bench's static evaluate current (step at the SN edge)
 Iinj 0 q pwl(0 0 {t0} 0 {t0+1p} {iinj})
+* the reset method's differential charge pulse (2 ps at ipul, centred on t0+tp) and the Q-QB port
+* for its capacitance and conductance in reset (ac only)
+Ipul qb q pwl(0 0 {t0+tp-1p} 0 {t0+tp-0.5p} {ipul} {t0+tp+0.5p} {ipul} {t0+tp+1p} 0)
+Idm qb q dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
@@ -179,6 +202,215 @@ end
 let s0_ps = st[0]*1e12
 let sig_static_ps = sqrt(2)*abs(st[1] - st[0])*1e12
 print s0_ps sig_static_ps
+* --- 2b: the balance bench's reset method on this latch
+let kt = 1.380649e-23*(273.15+$temp)
+ac dec 20 1k 100G
+let yd = 1/(v(q) - v(qb))
+let cdr = imag(yd[100])/(2*pi*real(frequency[100]))
+let grr = real(yd[100])
+setplot const
+let cdm = ac1.cdr
+let grm = ac1.grr
+destroy all
+if cdm <= 0
+  echo scurve: no differential capacitance in reset, no figures
+  quit 1
+end
+if grm <= 0
+  echo scurve: no conductance at the Q-QB port in reset, no figures
+  quit 1
+end
+let dsk = 0.2e-12
+let lin = vector(3)
+let sk3 = vector(3)
+let sk3[0] = st[0] - dsk
+let sk3[1] = st[0] + dsk
+let sk3[2] = st[0]
+let tmv = 0
+let b = 0
+while b < 3
+  let sx = sk3[b]
+  alterparam skew = $&sx
+  reset
+  tran 10p $&tend 0 20p
+  let vdw = v(q) - v(qb)
+  if b = 0
+    meas tran tm when vdw=0.05 rise=last
+    let tmv = tm
+  end
+  meas tran vm find vdw at=$&tmv
+  let lin[b] = vm
+  destroy all
+  let b = b + 1
+end
+let gsk = (lin[0] - lin[1])/(2*dsk)
+let lin_even = abs(lin[0] + lin[1] - 2*lin[2])/abs(lin[0] - lin[1])
+let nsc = 20
+let tps = vector(20)
+let amp = vector(20)
+let tps[0] = -300e-12
+let tps[1] = -250e-12
+let tps[2] = -200e-12
+let tps[3] = -150e-12
+let tps[4] = -100e-12
+let tps[5] = -60e-12
+let tps[6] = -30e-12
+let tps[7] = 0
+let tps[8] = 10e-12
+let tps[9] = 20e-12
+let tps[10] = 30e-12
+let tps[11] = 40e-12
+let tps[12] = 60e-12
+let tps[13] = 80e-12
+let tps[14] = 100e-12
+let tps[15] = 130e-12
+let tps[16] = 170e-12
+let tps[17] = 220e-12
+let tps[18] = 280e-12
+let tps[19] = 350e-12
+let j = 0
+while j < nsc
+  let amp[j] = 4e-6
+  if j < 5
+    let amp[j] = 12e-6
+  end
+  if j > 15
+    let amp[j] = 12e-6
+  end
+  if j > 17
+    let amp[j] = 24e-6
+  end
+  let j = j + 1
+end
+let ntl = 5
+let wq = vector(20)
+let j = 0
+while j < nsc
+  let tpj = tps[j]
+  let ip = amp[j]
+  alterparam tp = $&tpj
+  alterparam ipul = $&ip
+  reset
+  tran 10p $&tend 0 20p
+  let vdw = v(q) - v(qb)
+  meas tran vpm find vdw at=$&tmv
+  let dvp = vpm - lin[2]
+  if abs(dvp) > 3*abs(lin[0] - lin[2])
+    let bad = 1
+  end
+  let wq[j] = dvp/gsk/(ip*1.5e-12)
+  destroy all
+  let j = j + 1
+end
+alterparam ipul = 0
+alterparam tp = 0
+alterparam skew = 0
+let j = 0
+while j < nsc
+  let tpp = tps[j]*1e12
+  let wmv = wq[j]*cdm*1e-3*1e12
+  echo hscan $&tpp $&wmv
+  let j = j + 1
+end
+if lin_even > 0.1
+  let bad = 1
+end
+let jm = 0
+let j = 0
+while j < nsc
+  if wq[j] > wq[jm]
+    let jm = j
+  end
+  if j < ntl
+    if wq[j] <= 0
+      let bad = 1
+    end
+  end
+  let j = j + 1
+end
+if bad > 0
+  echo scurve: the reset method's response is not linear or not positive, no figures
+  quit 1
+end
+let taur = cdm/grm
+let ax = 0
+let ay = 0
+let j = 0
+while j < ntl
+  let ax = ax + tps[j]/ntl
+  let ay = ay + ln(wq[j])/ntl
+  let j = j + 1
+end
+let sxy = 0
+let sxx = 0
+let j = 0
+while j < ntl
+  let sxy = sxy + (tps[j] - ax)*(ln(wq[j]) - ay)
+  let sxx = sxx + (tps[j] - ax)^2
+  let j = j + 1
+end
+let tau_scan_ps = 0
+if sxy > 0
+  let tau_scan_ps = sxx/sxy*1e12
+end
+let tsw = tsw_c - t0_c
+let htail = wq[0]^2*taur/2
+let hint = htail
+let j = 1
+while j < nsc
+  if tps[j] <= tsw + 0.1e-12
+    let hint = hint + 0.5*(wq[j]^2 + wq[j-1]^2)*(tps[j] - tps[j-1])
+  end
+  let j = j + 1
+end
+let sig_reset_ps = sqrt(snr_c/4*hint)*1e12
+let sig_method_ps = sqrt(sig_static_ps^2 + rnz_c*sig_reset_ps^2)
+let sig_reset_pulse_ps = wq[jm]*sqrt(kt*cdm)*1e12
+let tau_reset_ps = taur*1e12
+let reset_tail_frac = htail/hint
+let cd_reset_ff = cdm*1e15
+let gr_reset_us = grm*1e6
+let t_rel_ps = tps[jm]*1e12
+* the evaluate part by the same integral, for the S-curve's evaluate density (sne per node)
+let ax = 0
+let ay = 0
+let j = nsc - 4
+while j < nsc
+  if wq[j] <= 0
+    echo scurve: h is not positive over the last pulses, no figures
+    quit 1
+  end
+  let ax = ax + tps[j]/4
+  let ay = ay + ln(wq[j])/4
+  let j = j + 1
+end
+let sxy = 0
+let sxx = 0
+let j = nsc - 4
+while j < nsc
+  let sxy = sxy + (tps[j] - ax)*(ln(wq[j]) - ay)
+  let sxx = sxx + (tps[j] - ax)^2
+  let j = j + 1
+end
+if sxy >= 0
+  echo scurve: h does not decay over the last pulses, no figures
+  quit 1
+end
+let taue = -sxx/sxy
+let hev = wq[nsc-1]^2*taue/2
+let j = 1
+while j < nsc
+  if tps[j-1] >= tsw - 0.1e-12
+    let hev = hev + 0.5*(wq[j]^2 + wq[j-1]^2)*(tps[j] - tps[j-1])
+  end
+  let j = j + 1
+end
+let sig_eval_h_ps = sqrt(sne_c/4*hev)*1e12
+let sig_h_ps = sqrt(sig_eval_h_ps^2 + rnz_c*sig_reset_ps^2)
+let tau_eval_scan_ps = taue*1e12
+print sig_reset_ps sig_method_ps sig_reset_pulse_ps lin_even
+print sig_eval_h_ps sig_h_ps tau_eval_scan_ps
+print cd_reset_ff gr_reset_us tau_reset_ps tau_scan_ps reset_tail_frac t_rel_ps
 * --- 3: the S-curve; the noise's gains set and the circuit reloaded once (this seeds the noise),
 *     then one transient a decision, no reset between them, RN's edge moved by alter
 let gnv = sqrt(sne_c/(2*ts_c))

@@ -102,11 +102,13 @@ end
 if tck9 < 0
   let bad = bad + 1
 end
-destroy all
-setplot const
+* (the alterations read vectors of this run's plot, so they come before it is destroyed: in the
+* other order the first whole run kept the deck's defaults and found no plateau)
 alterparam t0 = $&t0n
 alterparam tedge = $&te
 alterparam visl = $&vislv
+destroy all
+setplot const
 reset
 * 2) nclk clocks (the .tran line of the include); the last rising edge is the test edge
 let tlast = 200e-9 + (nclk - 1)*400e-9

@@ -157,6 +157,24 @@ fs_cold runs through (peak 1.213 V, settled in 0.4 us), all eight cases hold at 
   sf_cold, 82.5 ps at fs_cold.
 - cross_noise: 1.0013-1.0502 (0.667-1.5). cross_shift: 24 of 24 at all six.
 
+### The island bench again after the divider change
+
+The divider's string was halved (each segment two devices in parallel) for the island's
+decoupling (design notes: droop over its budget at code 7), which moved island_error to 19.44 mV at
+ff_hot_low; its top segment was then lengthened to centre the error over the 0-40 uA load range
+(design notes: island error over its limit at the fast, hot, low-VDDA crossing). `signoff sim
+benches/recorded/crossings.toml island -j 2 --corner ss,ff_hot_low,ss_bcs,ff_wcs,sf_cold,fs_cold`
+on the tree of that change, schematic:
+
+| corner | ss | ff_hot_low | ss_bcs | ff_wcs | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| island_error_mv | 12.72 | 15.10 | 14.05 | 15.83 | 12.86 | 13.21 |
+| code 7 at 0 / 40 uA (mV) | +12.72 / -3.17 | +13.71 / -15.10 | +14.05 / -4.11 | +15.83 / -8.31 | +12.86 / -2.51 | +13.21 / -2.48 |
+
+All six hold (at most 18 mV). regload was run at the six crossings after the string was halved and
+before the re-centring (headroom 173.8-242.2 mV, at least 150); regload, startup and the other
+benches were not run at the crossings after the re-centring.
+
 ## 2. Mismatch of the latch units
 
 ### What was run

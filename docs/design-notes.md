@@ -139,8 +139,33 @@ is in the README.
   repeat fraction at balance 0.50). The evaluate part agrees with balance's 0.201 ps; the whole is
   1.42x balance's 0.240 ps, all in the reset part (0.268 against 0.130 ps): the reset node's own
   excess noise factor (1.89 in the noise bench's reset copy, taken as 1 by balance: 1.29x in
-  charge) and the single-pulse weight (1.59x) are both low. Open: balance's reset part is to be
-  mended (signoff/pending, sigma_n_reset); the S-curve was not run at mx = 8.
+  charge) and the single-pulse weight (1.59x) are both low.
+- Fix of the reset part (benches/balance.sp): the reset devices' white noise is a current at the
+  Q-QB port while the clock PMOS hold the nodes and turn off; its effect on the decision is the
+  integral of the decision's impulse sensitivity h(t) (skew per unit of charge at t, from a scan of
+  20 small charge pulses from 300 ps before to 350 ps after the SN edge) against it:
+  sigma_n_reset^2 = (Br/2) * integral of h^2 dt up to t0 + tedge/2, Br the port's one-sided white
+  density from .noise of the latch in the array in reset (ngspice's .noise is one-sided: a 1 kOhm
+  resistor's reads 4kT/R, scratch check), so the excess noise (gamma_reset 1.89-1.90) is inside
+  it; before the first pulse h(first)^2 tau/2 with tau = Cd/gr of the port, which the scan's own
+  decay matches (236.5 against 239.0 ps at ss). The old single-pulse weight is printed beside it
+  (sigma_n_reset_pulse_ps). The evaluate part stays the static current from the SN edge; the same
+  integral of the evaluate density is printed as a cross-check (sigma_n_eval_h_ps) only where the
+  scan ends at least 100 ps before the read time (at tt and ff the read time, about 340 ps after
+  the edge, falls inside the scan: there the tail's 39 ps decay is not the regeneration's).
+- Check, repeated at mx = 8, mc = 4 (make scurve at ss, -20 C; schematic latch; about 11 minutes a
+  run): probit sigma 0.290 +- 0.015 ps with the reset's noise (chi2 1.19 on 3, p 0.755) and
+  0.214 +- 0.011 ps without it (p 0.221): reset part sqrt(0.290^2 - 0.214^2) = 0.195 +- 0.025 ps.
+  The bench's methods on the S-curve's own latch: reset part 0.214 ps (new integral, 1.10x;
+  the old weight 0.144 ps, 0.74x), evaluate part 0.257 ps by the static current (1.20x the
+  S-curve) and 0.206 ps by the integral (0.96x), the whole as the balance bench computes it 0.334
+  ps (1.15x). The mx = 4 record's "single pulse 1.59x low" was mostly a change of circuit (the
+  S-curve's latch has 1 kOhm clock inputs, the balance bench's extracted latch 100 Ohm: h peaks at
+  0.241 against 0.176 ps/mV); on the same latch the old weight is 1.35x low, about sqrt(gamma).
+- Balance bench on the tree of this change (make guards' balance, extracted, code 0): see the
+  review table and README for sigma_n at tt / ss / ff; the reset part is 1.40-1.51x the old weight's.
+  Left open (signoff/pending, sigma_n_method): the static evaluate part reads 1.20x the S-curve at
+  ss (optimistic for entropy), and no S-curve has been run at tt or ff.
 
 ### Tau read on its plateau, and the attempts on the extracted array (review R9, R10)
 - Seen: the tau bench fitted 1-10 ps with skews referred to zero (164.6 ps at ss, -20 C), and
@@ -187,6 +212,14 @@ is in the README.
   | 85 C (ps) | 96.68 | 85.31 | 70.38 | 59.44 | 51.13 | 40.44 |
 
   Near code 0 at -20 C tau falls about 11 ps for each 10 mV (about 8%), as the review found.
+
+### The eight-bank tau run kept the deck's defaults
+- Seen: the first whole run of make tau8 (about 52 CPU-minutes) found no plateau: local slopes from
+  14 to 116 ps, and ngspice's "&t0n: no such variable" before its second part.
+- Cause: the first part measures the bank clock edge and the island into vectors of its own plot,
+  and the deck destroyed that plot before the alterparam lines read them, so the second part ran at
+  the deck's default edge time and island, and the test skews missed the unit's balance point.
+- Fix: the alterations come before the plot is destroyed (checked on a three-line deck first).
 
 ## Drawn array
 
@@ -275,6 +308,30 @@ is in the README.
   copy's and the IP's island voltage at the operating point, as a guard (below 5e-10 mV at every
   corner in the runs above). A change to ridge_regulator must be made in the copy too.
 
+### Transient cross-checks of the loop and the rejection (review F3, F5)
+- Built: benches/xcheck.sp, the regulator alone with the clocked core stood in for by its charge
+  per cycle as the whole-macro runs measured it (11.7-20.2 pC; 56% of it on the rising edge, the
+  plan's split, not measured) and 109 pF of bank decoupling: the island's clock-start step sampled
+  before each rising edge, a small load step on a 1 ns grid, the rejection of a 100 kHz VDDA sine
+  while clocked (the difference of a run with the sine and one without, 100 and 50 mV) against
+  the .ac rejection with an average-load resistor, and the divider tap's transfer with and without
+  its feed-forward cap. Rows clock_start_margin, load_step_margin, psrr_clocked_agree,
+  psrr_clocked, island_error_clocked, tap_flat.
+- Seen: at the project's reltol of 1e-4 the pre-edge samples scattered by 0.45 mV, which read as a
+  49-57% overshoot (a two-pole loop of 20-25 deg). Cause: the solver's tolerance, not the loop.
+  Fix: reltol 1e-5 in this deck; then no ringing is resolved at any corner or code (overshoot
+  0.002-0.17% of a 4.4-17.7 mV sag, settled within one clock), so both step rows print the bound of
+  critical damping, 76.3 deg, beside the .ac margin of the same operating point (82-87 deg).
+- Seen: the divider's comment said the feed-forward cap cancels the tap pole; it puts its zero
+  (2.7 MHz) well below that pole (13-30 MHz), and the tap leads 2.8-7.8 deg at the loop's UGB.
+  Comment corrected; without the cap the tap would lag up to 9.6 deg (ss).
+- Seen: the clocked core's average current at ff, code 7 is 49.6 uA, past the 0-40 uA over which
+  island_error is judged; there the island stood 20.3 mV under its code (18 mV allowed). Fixed
+  with the divider's re-centring (design notes: island error over its limit at the fast, hot,
+  low-VDDA crossing): 16.07 mV at ff (signoff sim xcheck), now the project row island_error_clocked.
+- Rejection while clocked agrees with .ac to 0.04 dB at every corner and code (37.7-42.1 dB; the
+  50 and 100 mV sines agree to 0.04 dB, so the difference is linear).
+
 ### Droop over its budget at code 7 (review R13)
 - Seen: the review's copy of the macro at code 7, ff: 33.8-36.6 mV on each rising edge against the
   30 mV budget of island_droop (island about 192 pF).
@@ -294,9 +351,19 @@ is in the README.
   was not run.
 - In the `.ci/run` of db2c93a (the 0.2 ns reset spacing): 33.1 mV at ff, code 7, the same to
   0.01 mV; 27.0 mV at tt and 22.9 mV at ss, code 7; 16.9-24.5 mV at code 0.
-- Open (signoff/pending): island_droop at ff, code 7. The levers left are a discharge path for the
-  island's downward steps (the divider's current, about 1.5 uA at 1.2 V, sets the 7 -> 0 settle)
-  so that more capacitance fits under startup_settle, or less charge per edge.
+- Attempt 3 (kept): the divider's string halved to 400 kOhm (each segment two devices in parallel,
+  3.0 uA at 1.2 V; the feed-forward cap doubled to keep its 59 ns) so that the island's clock-stopped
+  7 -> 0 step discharges twice as fast, and the banks' decoupling m = 160 (13.6 pF a bank, island
+  about 320 pF; the startup bench's stand-in for the banks 109 pF). signoff sim on the tree of this
+  change: startup at ss settles case 5 in 45.6 us and case 8 in 44 us (92 and 88 us at m = 160 with
+  the 800 kOhm string); startup_settle at ss is then set by case 3 (the reference low-pass), 78.2
+  us. macro at ff, extracted: 26.8 mV at code 7 (sample 2) and 20.0 mV at code 0, 0 bit and 0 observe
+  errors; tau at ss 138.76 ps at -20 C and 88.45 ps at 85 C (140.87 / 89.33 before: the test edge's
+  droop 12.1 mV against 14.1). Cost: 1.5 uA more from VDDA (about 5 uW at 3.3 V) and 1600 um2 more of
+  hv gate a bank.
+- Seen on the way: the startup bench's clocked cases stood in for the core by the first cut's
+  estimate, 8 pC a cycle, while the whole-macro runs measure 11.7-20.2 pC (.ci/run of db2c93a). The
+  bench now draws 20.2 pC a cycle (the largest); cases 6 and 7 settle in 0.4 and 2 us at ss.
 
 ## Top and whole-macro benches
 
@@ -530,6 +597,18 @@ is in the README.
 - Fix: every edge measure starts after 100 ns (td); the same run then gives hold_ps = 2369.6 and
   setup_ns = 196.16.
 
+### Hold bench's forcing currents held the island under its code
+- Seen: with the hold bench pre-rolled as the macro is (20 us clock-free before the first edge),
+  the island stood at 0.9289 V at the first edge at ff, code 0, VDD 1.08 V, about 30 mV under the
+  macro's 0.954-0.971 V (signoff sim hold on the tree of this change; the run was stopped after
+  code 0, which gave hold 3410 ps).
+- Cause: the 128 currents that set the latch pattern (0.5 uA each, drawn out of the node that must
+  fall) were on through reset too, when that node sits at VISL through the reset device: 64 uA of
+  bench load on the island, past the regulator's 40 uA design range. A low island slows the reset
+  path, so the hold margin read long (the wrong side for a hold check).
+- Fix: each forcing current is on only while CLK is high (from 0.5 ns before the rising edge to
+  0.5 ns before the falling one); it sets the decision and draws nothing in reset.
+
 ### Errors seen in the partial runs
 - In the cycles that the stopped tt runs did complete, sample 1 showed one bit error in 6 checked
   cycles and sample 2 one observe error in 12 (ridge.macro_check on the partial records). The
@@ -569,10 +648,18 @@ is in the README.
   mirror diode runs at its own gate voltage, so at the lower rail the mirror gives less island
   current for the same Gm current; the OTA's output must rise 13.7 mV more at 40 uA, which the
   OTA's lowest gain (ff, hot, bcs) turns into 2-3 mV more error.
-- Fix: not made yet; listed in signoff/pending (crossing_island_error). Candidates: re-centre the
-  OTA's rest point by about +2 mV (by hand about 16.2 mV here but 17.8 mV at ff), a longer or
-  cascoded pass device and diode (keeping the pass-gate pole at least 5x the loop's bandwidth), or
-  more loop gain at the fast, hot end within the limit of review F14.
+- Candidates then: re-centre the OTA's rest point by about +2 mV (by hand about 16.2 mV here but
+  17.8 mV at ff), a longer or cascoded pass device and diode (keeping the pass-gate pole at least
+  5x the loop's bandwidth), or more loop gain at the fast, hot end within the limit of review F14.
+- Seen again after the divider's string was halved (droop attempt 3): 19.44 mV there (make
+  crossings' island bench), the error running from +7.1 to +11.4 mV with no load to -4.4 to
+  -19.4 mV at 40 uA over the six crossings: the set point sat near 15-20 uA, not at the middle of
+  the 0-40 uA the row judges, and the string's doubled current moved it another 1 mV down.
+- Fix: the divider's top segment 0.91 um longer (297.6 instead of 294.7 kOhm a device), which
+  raises the island 3.5 mV at code 0 and 4.4 mV at code 7 and centres the error over the load
+  range. signoff sim island on the tree of this change: 15.10 mV at that crossing, 15.83 mV at the
+  worst crossing (ff with wcs, code 7, no load), 12.7-14.1 mV at the others; the row 14.42 / 15.73
+  mV at tt / ff; island_sigma 4.27-4.35 and 5.12 mV at codes 0 and 7 (tt, ff).
 
 ### Mismatch sweep: sigma_s/sigma_n near 2, not near 10
 - Run: `make mismatch` (48 runs, tt, 2 samples x 16 extracted units, -20 / 25 / 85 C, 8 codes;
