@@ -102,11 +102,13 @@ scurve:
 	  --at ind=$$(sed -n 's/^in_d_na = //p' $$n) --out build/scurve
 
 # The eight-bank tau run on the regulator (review R9, R12), at ss, -20 C: the island at the test
-# edge for the one-bank tau bench; s0 is that bench's balance skew at the same corner.
+# edge for the one-bank tau bench; s0 is that bench's balance skew at the same corner. On the
+# regulator the unit's balance point is not s0, so tau is read by ridge.tau_fit with it left free.
 tau8: layout
 	signoff sim signoff/ridge.toml tau --corner ss --at temp=-20 --out build/tau8/one
 	s0=$$(sed -n 's/^s0_ps = //p' build/tau8/one/spec/tau/ss_temp_-20.0/run.log); \
 	signoff sim benches/recorded/tau8.toml tau8 --corner ss --at temp=-20 --at s0=$${s0}p --out build/tau8/m20
+	$(PYTHON) -m ridge.tau_fit build/tau8/m20/spec/tau8/ss_s0_*_temp_-20.0/run.log
 
 clean:
 	rm -rf build

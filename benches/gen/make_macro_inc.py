@@ -79,6 +79,11 @@ FALL_WINDOWS = ((0.9, 9.5, RESET_STEP),)
 # Longest step outside the windows: the island's recovery between edges and the select changes
 # (both followed by the truncation error) need no cap below this.
 TMAX = 20               # ns
+# The start from initial conditions: the core's nodes, all at 0 V, charge from the island in the
+# first 200 ns. Without breakpoints there the steps grew to about 2 ns by 5 ns and three of the six
+# macro runs stopped with "timestep too small" at 5.1-6.4 ns (design notes: the start from initial
+# conditions stopped three runs); 0.2 ns breakpoints to 20 ns and 2 ns ones to 200 ns held them.
+START_WINDOWS = ((0.2, 20.0, 0.2), (22.0, 200.0, 2.0))
 
 
 def header(what):
@@ -123,7 +128,7 @@ def pace_times(clocks, rise=RISE_WINDOWS, fall=FALL_WINDOWS):
 
 
 def pace_lines(clocks, stop, rise=RISE_WINDOWS, fall=FALL_WINDOWS, tmax=TMAX):
-    ts = pace_times(clocks, rise, fall)
+    ts = window_times(0.0, START_WINDOWS) + pace_times(clocks, rise, fall)
     items = ["0 0"] + [f"{fmt_ns(t)} 0" for t in ts]
     lines = header("integration pacing and run length")
     def says(windows):
@@ -138,7 +143,8 @@ def pace_lines(clocks, stop, rise=RISE_WINDOWS, fall=FALL_WINDOWS, tmax=TMAX):
         "* latch time constant holds a latch near its metastable point; a 0.4 ns step across the observe",
         "* shifter's flip, 4 ns after a falling edge, left Newton without convergence (design notes). At each",
         "* breakpoint ngspice cuts the step to a tenth of the interval, so no step in a window is longer than",
-        f"* about 0.4 of its spacing; outside the windows the longest step is {tmax} ns.",
+        f"* about 0.4 of its spacing; outside the windows the longest step is {tmax} ns. From the start",
+        f"* ({', '.join(f'every {st:g} ns from {a:g} to {b:g} ns' for a, b, st in START_WINDOWS)}) while the core charges from the island.",
     ]
     lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
     lines.append("rpace pace 0 1meg")
@@ -499,7 +505,8 @@ def hold_pace_lines():
     old 2 ns step cap and 0.1 ns breakpoints over each edge's first 12 ns."""
     start = FIRST_RISE - 10.0
     stop = FIRST_RISE + HOLD_CLOCKS * PERIOD + 50.0
-    ts = [round(start + i * HOLD_SPACING, 6) for i in range(int((stop - start) / HOLD_SPACING) + 1)]
+    ts = window_times(0.0, START_WINDOWS)
+    ts += [round(start + i * HOLD_SPACING, 6) for i in range(int((stop - start) / HOLD_SPACING) + 1)]
     for k in range(2 * HOLD_CLOCKS + 1):
         ts += window_times(FIRST_RISE + k * HALF, (HOLD_EDGE_WINDOW,))
     ts = sorted(set(t for t in ts if t <= stop))
@@ -511,7 +518,7 @@ def hold_pace_lines():
         f"* edges). Breakpoints every {HOLD_SPACING:g} ns over the {HOLD_CLOCKS} clocks and every "
         f"{HOLD_EDGE_WINDOW[2] * 1000:.0f} ps over the first",
         f"* {HOLD_EDGE_WINDOW[1]:g} ns after each CLK edge (the flip-flops' clock and both D pins move there);",
-        f"* before them the longest step is {TMAX} ns.",
+        f"* before them the longest step is {TMAX} ns, but for the start's breakpoints as in the macro.",
     ]
     lines += wrap("vpace pace 0 pwl(", items[:-1] + [items[-1] + ")"])
     lines.append("rpace pace 0 1meg")

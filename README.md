@@ -67,9 +67,9 @@ the smaller island). CI runs the whole sign-off again on every landing and print
 | island_droop (project, F13) | ≤ 30 mV | 33.1 mV at ff, code 7 (ff 24.5 at code 0; tt 19.6 / 27.0, ss 16.9 / 22.9 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.954-0.971 V at code 0, 1.216-1.222 V at code 7 | extracted; `.ci/run` of db2c93a | not met at ff, code 7 (pending; design notes: droop over its budget at code 7) |
 | parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; `make parity` on the tree of 27adf98 (latch mx = 8, mc = 4), 14-15 minutes a corner, three at once | met |
 | latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of db2c93a | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
-| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0050 at ss (tt 0.0032, ff 0.0023) | extracted; signoff sim balance on the tree of f52dff7 (latch mx = 8, mc = 4) | met |
-| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0399 at ss (tt 0.0126, ff 0.0045); σn of the reworked bench 0.196 / 0.309 / 0.430 ps at ss / tt / ff | extracted; signoff sim balance on the tree of f52dff7 (latch mx = 8, mc = 4) | met (at ss with the latch at mx = 4 it read 0.179) |
-| hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2458.4 ps at code 7 (3297.3 ps at code 0; island 0.938 and 1.227 V 150 ns into the run, before the first edge: the bench is not yet pre-rolled, signoff/pending) | extracted; ff, 85 C, VDD 1.08 V; signoff sim hold on the tree of 27adf98 (latch mx = 8, mc = 4) | met |
+| select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0045 at ss (tt 0.0029, ff 0.0023) | extracted; signoff sim balance on the tree of d710ee8 (σn's reset part integrated, bank decoupling m = 160) | met |
+| neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0359 at ss (tt 0, ff 0.0092); σn 0.218 / 0.333 / 0.424 ps at ss / tt / ff (evaluate 0.156 / 0.286 / 0.384, reset 0.152 / 0.171 / 0.180 ps) | extracted; signoff sim balance on the tree of d710ee8 | met (at ss with the latch at mx = 4 it read 0.179) |
+| hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2510 ps at code 7 (3370 ps at code 0; island at the first edge after the 20 us pre-roll 0.9569 and 1.2084 V) | extracted; ff, 85 C, VDD 1.08 V; signoff sim hold on the tree of d710ee8 | met |
 | shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of db2c93a | met |
 | noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of db2c93a | met |
 | ota_headroom (project, F10) | ≥ 150 mV | 186.0 mV at ff (tt 211.8, ss 224.6) | schematic; codes 0/7 at 40 uA; `.ci/run` of db2c93a | met |
@@ -134,11 +134,14 @@ Recorded outside CI, because the table does not hold them: `make guards` (balanc
 ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 11), `make parity` (the forced-pattern
 parity bench: 14-15 minutes a corner), `make mismatch` (48 runs, 116 CPU-minutes, plus the balance
 bench for the noise at -20 C, 27), `make crossings` (33 CPU-minutes, and 27 for the startup bench
-again after its mend; about 10 minutes wall with six at once on the latch at mx = 8), `make scurve` (the S-curve: 11.3 CPU-minutes a run), `make tau8` (the
-eight-bank tau run: over 42 CPU-minutes, not yet finished on this latch). Results:
-`docs/crossings.md` and the design notes. `make mismatch`, `make guards`, `make parity` and `make
-crossings` were repeated on the latch at mx = 8, mc = 4 (trees of f52dff7 to 95f4b28); `make tau8`
-has not finished a run on it (signoff/pending).
+again after its mend; about 10 minutes wall with six at once on the latch at mx = 8), `make scurve`
+(the S-curve: about 11 CPU-minutes a run), `make tau8` (the eight-bank tau run on the regulator:
+about 50 CPU-minutes, plus the one-bank tau run for s0). Results: `docs/crossings.md` and the design
+notes. `make mismatch`, `make parity` and `make crossings` were repeated on the latch at mx = 8,
+mc = 4 (trees of f52dff7 to 95f4b28); on the tree of d710ee8 (bank decoupling m = 160, the divider's
+string halved and re-centred) `make guards`, `make scurve`, `make tau8` (tau 125.37 ps with the
+balance point free, ridge.tau_fit: design notes, the eight-bank tau run), the balance bench of `make
+mismatch` at -20 C and the island bench at the six crossings were run again.
 
 ## Set-up and use
 
@@ -167,6 +170,7 @@ generated includes under `benches/inc/`), and the recorded runs outside CI: `mak
 PNG writer · `benches/` ngspice decks, one a figure group; `benches/inc/` their generated includes,
 `benches/gen/` the generators; `benches/recorded/` the configurations of the recorded runs ·
 `benches/tables/` gm/ID and delay tables with their generator · `ridge/` Python product code (bench
-measurements, the rules check, the mismatch statistics, the S-curve's probit fit) · `tests/` pytest, `tests/cases/` its inputs,
+measurements, the rules check, the mismatch statistics, the S-curve's probit fit, the eight-bank
+tau run's fit) · `tests/` pytest, `tests/cases/` its inputs,
 `tests/faults/` the planted faults · `signoff/` the configurations, the copy of the locked limits, the
 open items · `docs/` design notes, review table, the layout's PNG.

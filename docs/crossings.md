@@ -254,3 +254,10 @@ tt, 25 C's σn, σs/σn is about 4.1 at code 0 (σs at 25 C) and 2.8 at code 7; 
 mx = 4) read σn 1.42x the balance bench's, which would bring these to about 2.9 and 2.0. Still far
 under the target of 13, and still not near the plan's floor of about 10 (design notes: mismatch
 sweep).
+
+With the balance bench's reset part mended (design notes: the noise as skew was inflated), its
+σn at tt, -20 C, code 0 and code 7 (`signoff sim benches/recorded/mismatch.toml balance --corner tt
+-j 2 --at temp=-20 --at visl=0.95,1.1999`, tree of d710ee8, extracted, 2 runs about 13 minutes each):
+0.2765 ps (evaluate 0.236, reset 0.145) and 0.2225 ps (0.208, 0.079). σs/σn at -20 C: 1.285 / 0.2765
+= 4.65 at code 0 and 0.850 / 0.2225 = 3.82 at code 7. The S-curve at ss, -20 C reads the bench's
+whole σn 1.15x high on its own latch, which would bring these to about 5.3 and 4.4.

@@ -220,6 +220,16 @@ is in the README.
   and the deck destroyed that plot before the alterparam lines read them, so the second part ran at
   the deck's default edge time and island, and the test skews missed the unit's balance point.
 - Fix: the alterations come before the plot is destroyed (checked on a three-line deck first).
+- Run (make tau8's recipe by hand on the tree of d710ee8: signoff sim benches/recorded/tau8.toml
+  tau8 --corner ss --at temp=-20 --at s0=0.20209p, s0 from signoff sim tau at ss, -20 C on the same
+  tree; about 50 CPU-minutes): island 0.9615 V before the first edge, 0.9583 V before the test edge
+  (the sixth), 13.4 mV of droop after it. Referred to s0 the local slopes still run from 19 to 117
+  ps (no plateau, no tau_ps printed): on the regulator the unit's balance point is not the one-bank
+  bench's. Fit with the balance point free (ridge/tau_fit.py, now in make tau8): balance point
+  s0 - 0.078 ps, tau 125.37 ps over 0.088-0.378 ps above it, local slopes 123.1-126.1 ps (spread
+  2.39%), residuals within 0.18 ps. The one-bank tau bench reads 138.76 ps on its 0.938 V at the test
+  edge: its bench supply (0.95 V through 1 kOhm) sits about 20 mV under the regulated island at ss,
+  code 0, so it is the conservative reading of the row.
 
 ## Drawn array
 
@@ -589,6 +599,17 @@ is in the README.
 - Fix: the reset windows' breakpoints every 0.2 ns (were 0.43 ns; RESET_STEP in
   benches/gen/make_macro_inc.py): the 10-clock copy at ss ran through both samples (code 0 and 7),
   and so did all six 40-clock runs of the `.ci/run` of db2c93a (44.6-47.9 minutes each).
+
+### The start from initial conditions stopped three runs
+- Seen: in the `.ci/run` of d710ee8 (bank decoupling m = 160, the divider's string halved) the
+  macro runs at ss (both samples) and tt sample 2 stopped with "timestep too small" 5.1-6.4 ns
+  after the start (nodes clk, trim0, vref), while the core's nodes, all at 0 V, charge from the
+  island; the other three ran to their end. Reproduced on the ss sample 1 deck: the integrator's
+  steps had grown to 1.9 ns by 4.6 ns (no breakpoints before the first clock window at 20.2 us).
+- Fix: breakpoints from the start, every 0.2 ns to 20 ns and every 2 ns to 200 ns, written into the
+  pacing includes of macro, power and hold (benches/gen/make_macro_inc.py, START_WINDOWS). The three
+  stopped decks with these breakpoints ran through the first 200 ns (scratch copies of the CI's run
+  decks); the next `.ci/run` holds the whole runs.
 
 ### Hold bench misread the first edges after the start from initial conditions
 - Seen: hold_ps = 1528 and setup_ns = -0.07 at ff, VDD 1.08 V (signoff sim).

@@ -21,7 +21,7 @@ through its extraction, schematic otherwise.
 | F4 | A partner latch steers its neighbour through the shadow XOR | XOR and shadow XOR driven from the T1 taps (ridge_array16, ridge_bank); `balance` bench: partner forced to 0 then 1; project row neighbour_balance (≤ 0.1 σn, tt, ss, ff) | CI run, extracted, no mismatch: neighbour_shift_sigma = 0.0021 / 0.079 / 0.0016 at tt / ss / ff: met (the schematic's 0.122 at ss fell to 0.079 with the drawn array's wiring; design notes). The row is now in `make guards` |
 | F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.2 pF cap_cmim feed-forward across the top segment | CI run, extracted core as the light load: pm_deg = 71.8 / 69.2 / 75.1 deg at tt / ss / ff (worst of codes 0 and 7, both load ends; ≥ 45 locked). The .ac from the island to the OTA gate that shows the tap pole alone is not built |
 | F6 | hv devices over their rating when VDDA > 3.0 V | `startup` prints lv_max_v and hv_max_v over every start-up case | first-cut CI: hv_max_v 3.303 / 3.004 / 3.603 V, lv_max_v 1.223 / 1.221 / 1.320 V at tt / ss / ff (1.320 V is the VDD rail itself at ff). Printed only; no row yet. Not printed by the macro bench Since (startup at the locked corners and at the crossings, make crossings, tree of commit b549dce with the startup bench's trim-step source mended): hv_max_v 3.6026 V at ff and 3.6025 V at ff with wcs, 2.6 mV over the 3.6 V rail taken as the ceiling; node not yet found; listed in signoff/pending (hv_ceiling) |
-| F7 | The sampling edge is also the latches' reset edge | `hold` bench, codes 0 and 7: hold_ps, setup_ns; project row hold_margin (≥ 500 ps at the crossing ff, 85 C, VDD 1.08 V) | CI run, extracted, at that crossing (VDDA 3.6 V, no mismatch): hold_ps = 2301.3: met. The row is now in `make guards` (README) |
+| F7 | The sampling edge is also the latches' reset edge | `hold` bench, codes 0 and 7: hold_ps, setup_ns; project row hold_margin (≥ 500 ps at the crossing ff, 85 C, VDD 1.08 V); the bench waits the macro's 20 us clock-free pre-roll, and its forcing currents are on only while CLK is high | signoff sim hold (`make guards`' configuration) on the tree of d710ee8, extracted, no mismatch: 2510 ps at code 7, 3370 ps at code 0, island at the first edge 1.2084 / 0.9569 V: met. Held on through reset, the forcing currents had loaded the island by 64 uA (0.929 V at code 0; design notes: hold bench's forcing currents held the island under its code) |
 | F8 | Level shifters fail at rail combinations no locked corner reaches | `shift` bench: both shifters with their next stage, both directions, at every pairing of the low and high rails; project row shifter_flips (24 of 24, tt, ss, ff); DC current margin by hand | signoff sim: flips = 24 of 24 at tt, ss and ff (worst delays 568 ps lshift, 10.7 ns hvshift); met. Earlier scratch runs at sf and fs, -20 C: 24 of 24 each. Current margin: ridge_lshift 5.6× at ss and sf, -20 C (0.95 → 1.32 V); ridge_hvshift 11.8× at ss, 12.6× at sf, -20 C (1.08 → 3.6 V); ≥ 2× wanted |
 | F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | CI run (reworked regulator): peak_v = 1.2546 / 1.2491 / 1.2518 V and settle_us = 54.8 / 78.4 / 34.0 us at tt / ss / ff (≤ 1.32 V and ≤ 100 us locked): met. With IBIAS absent the island stays below 0.3 mV until the bias arrives (first-cut scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
 | F10 | The OTA runs out of output headroom at sf under full load | `regload` bench: DC load sweep 0-40 uA; project row ota_headroom (≥ 150 mV, tt, ss, ff) | CI run: headroom_mv = 211.8 / 224.6 / 186.0 at tt / ss / ff (reworked OTA, its output resting at the Gm replica's voltage): met. Load regulation 0.36-0.77 mV/uA (`regload`). The sf, -20 C crossing is not yet run on the reworked OTA Crossings (make crossings, schematic; docs/crossings.md): headroom 174.5-242.4 mV at all six crossings incl. sf, -20 C: holds; island_error 18.37 mV at ff, 85 C, VDDA 3.0 V, bcs (limit 18): over, listed in signoff/pending (crossing_island_error) |
@@ -58,7 +58,7 @@ capacitance-only extraction (every deck that instantiates the array), "schematic
 | R8 | CI time grows with every remaining part | the README's CPU table from timed runs; the whole `.ci/run` on a clean clone | the `.ci/run` of commit 1ad5780: about 660 CPU-minutes, 98.2 min wall on 8 cores, over the 90-minute budget (the limit is 120); it ended SIGNOFF FAIL on the power bench's stopped sample 2, mended after it (not yet run whole again). Per-bench table: README |
 | R9 | Both τ benches read τ off its plateau | `tau` (one bank: the extracted array in its bank's schematic clock buffer and trees, bench island at 0.95 V through 1 kOhm with one eighth of the island's cap_cmim and the bank's MOS decoupling) and `latch_m`: the unit's balance skew s0 first (bisection, its noise off), delays at s0 + 0.01 to 0.3 ps, the five local slopes and their spread printed, τ only if the spread is at most 3%; `.options reltol=1e-6` in both decks (design notes: tau read on its plateau) | the `.ci/run` of db2c93a (and signoff sim before it, same figures), ss, extracted, latch at mx = 8, mc = 4, bank decoupling m = 80: tau_ps 140.87 ps at -20 C (slopes 140.82-140.95, spread 0.09%, island 0.9361 V at the edge, droop 14.1 mV) and 89.33 ps at 85 C (0.49%): met; latch_tau_floor 165.39 ps at -20 C (0.61%) and 96.68 ps at 85 C on its fixed 0.92 V: not met (signoff/pending). The old latch on the same bench: 171.00 / 102.61 ps; latch_m 186.32 / 102.73 ps |
 | R10 | The latch misses 150 ps at ss, -20 C | three recorded attempts on the tau bench, each drawn (gdstk, `--set`), extracted and run (design notes: tau read on its plateau): A1 mx = mc = 8; A2 A1 with three times the bank decoupling; A3 mx = 8, mc = 4 (kept) | A1 141.72 ps, A2 136.75 ps, A3 140.87 ps at -20 C (89.33 ps at 85 C): the row is met with 6.1% margin, not the 10% aimed at; array 191.78 x 10.8 um (+20%), 35% more charge per rising edge; τ against island voltage 0.92-1.20 V in the design notes; no well bias block was built |
-| R11 | σn inflated; its guard could not fail | `noise`: the differential mode (Q and QB untied): Cd from the port's admittance, in_d_na; noise_ktc compares the noise the project uses with sqrt(γ kT/Cd); `balance`: the current from the SN edge, the reset's kT/Cd in quadrature; the S-curve (`make scurve`, benches/recorded/scurve.sp, ridge/probit.py) | noise_ktc 1.011 / 1.001 / 1.050 at tt / ss / ff (mx = 8; met); scratch copies with a wrong capacitance read 0.60-0.61 and 1.71-1.87 (fail). balance, ss, -20 C, mx = 4: σn 0.240 ps (evaluate 0.201, reset 0.130; was 0.467); mx = 8, mc = 4: σn 0.196 / 0.309 / 0.430 ps at ss / tt / ff, select_balance 0.0050 / 0.0032 / 0.0023 σn and neighbour_balance 0.0399 / 0.0126 / 0.0045 σn (met; at ss with mx = 4 it read 0.179). S-curve (ss, -20 C, mx = 4): 0.341 ± 0.018 ps, evaluate only 0.211 ± 0.011 ps: the evaluate part agrees, balance's reset part is 2x low (open, signoff/pending). σs/σn at mx = 8 (`make mismatch` repeated, docs/crossings.md): about 4.1 / 2.8 at codes 0 / 7 against the balance bench's σn, about 2.9 / 2.0 with the S-curve's factor: under 13, not near 10 (signoff/pending, sigma_ratio) |
+| R11 | σn inflated; its guard could not fail | `noise`: the differential mode (Q and QB untied): Cd from the port's admittance, in_d_na; noise_ktc compares the noise the project uses with sqrt(γ kT/Cd); `balance`: the current from the SN edge; the reset devices' white noise (.noise of the latch in reset, excess noise inside) integrated against the decision's impulse sensitivity, in quadrature; the S-curve (`make scurve`, benches/recorded/scurve.sp, ridge/probit.py), which also runs the balance bench's methods on its own latch | noise_ktc 1.011 / 1.001 / 1.050 at tt / ss / ff (mx = 8; met); scratch copies with a wrong capacitance read 0.60-0.61 and 1.71-1.87 (fail). S-curve at mx = 8 (ss, -20 C): 0.290 ± 0.015 ps, evaluate only 0.214 ± 0.011 ps; on that latch the mended reset part reads 1.10x the S-curve's, the static evaluate part 1.20x, the whole 1.15x (the old single-pulse weight was 0.74x). balance on the tree of d710ee8 (extracted): σn 0.218 / 0.333 / 0.424 ps at ss / tt / ff, select_balance 0.0045 / 0.0029 / 0.0023 σn, neighbour_balance 0.0359 / 0 / 0.0092 σn (met). σs/σn at tt, -20 C: 4.65 / 3.82 at codes 0 / 7 (σn 0.2765 / 0.2225 ps): under 13, not near 10 (signoff/pending: sigma_ratio; the evaluate part's method: sigma_n_method) |
 | R12 | CI can't hold the rest of the specification | the tau row on one bank (9-10 CPU-minutes a run in CI, was 43-70); the eight-bank run a recorded target (`make tau8`); the array's sign-off beside the main one in `make check`; the README's CPU table with the runs still to come reserved by estimate | the `.ci/run` of db2c93a on a clean clone: 48.3 minutes wall on 8 cores (353 CPU-minutes of user time; the slowest macro run 47.9 minutes, everything but the macro about 105 CPU-minutes, about 175 with the reserve for the parts still to come): within 90 minutes. Per-bench table: README |
 | R13 | Production sits at code 7, where the macro never ran | the macro's mismatch sample 2 runs at code 7 (TRIM set in `.control` from the seed); every whole-macro run (macro, power) waits a 20 us clock-free pre-roll before its first edge and prints the island there (visl_rise_0); island capacitance raised for the droop (cap_cmim 11 to 14 plates, bank decoupling m = 40 to 80); the island figures printed only from a run that reached its end | the `.ci/run` of db2c93a (extracted): all six runs 0 bit errors and 0 observe errors over 39 checked cycles, 18-26 parity changes; island at the first edge 0.954-0.971 V at code 0 and 1.216-1.222 V at code 7 (the start from initial conditions had left it 70-120 mV high); droop 16.9-24.5 mV at code 0 and 22.9 / 27.0 / 33.1 mV at code 7 at ss / tt / ff: island_droop not met at ff, code 7 (signoff/pending; two attempts in the design notes: droop over its budget at code 7). The code-7 stop at ss (2 ns after a falling edge, node ibias) mended by the 0.2 ns reset spacing. hold_margin (`make guards`) runs both codes: 2458.4 ps at code 7, 3297.3 ps at code 0 (ff, 85 C, VDD 1.08 V, latch mx = 8, tree of 27adf98; met); its bench is not yet pre-rolled (signoff/pending) |
 | R14 | signoff/pending and the docs not true to what was run | signoff/pending lists the partial runs' errors, the σs/σn question, latch_tau_floor and neighbour_balance as measured, the entropy item at -20, 25 and 85 C | by reading this tree's signoff/pending against the runs above |
