@@ -20,9 +20,9 @@
 * Island load. The core at rest is stood in for by its capacitance (cload: the banks' MOS
 * decoupling, 8 x 13.6 pF in ridge_bank; the latches' own node capacitance is left out) until the core itself is run here; its leakage is left out, which is the slow case
 * for the 7 -> 0 steps. While clocked, a bench load reproduces the core's charge per clock at
-* 2.5 MHz: 20.2 pC a cycle at 1.2 V, the largest the whole-macro runs measured (ff, code 7; 11.7 pC
-* at ss, code 0; the first cut's estimate was 8 pC), split 11.3 pC on the rising edge and 8.9 pC on
-* the falling one as the plan's first estimate split it (Ridge architecture, Design decisions: Edge
+* 2.5 MHz: 21.1 pC a cycle at 1.2 V, the largest the whole-macro runs measured (the .ci/run of
+* d6c8ea9: ff, code 7; 12.1 pC at ss, code 0; the first cut's estimate was 8 pC), split 11.8 pC on
+* the rising edge and 9.3 pC on the falling one as the plan's first estimate split it (Ridge architecture, Design decisions: Edge
 * charge and droop), scaled with VISL as the charge of capacitances is; each edge is a 2 ns
 * conductance pulse.
 * Clocked cases are judged on VISL sampled just before each rising edge (the island recovered from
@@ -76,8 +76,8 @@ bclk visl 0 i = v(visl) * (v(gclkr) + v(gclkf))
 .control
 set num_threads=1
 * conductance amplitude for a charge Q at 1.2 V in a 2 ns pulse: G = Q / (1.2 V x 2 ns)
-let grc = 11.3e-12 / (1.2 * 2e-9)
-let gfc = 8.9e-12 / (1.2 * 2e-9)
+let grc = 11.8e-12 / (1.2 * 2e-9)
+let gfc = 9.3e-12 / (1.2 * 2e-9)
 set grv = "$&grc"
 set gfv = "$&gfc"
 set ok = 1

@@ -54,13 +54,13 @@
 *                    (F5: every non-dominant pole >= 5x UGB, i.e. <= atan(1/5) = 11.3 deg at UGB)
 * Also: replica_dv_mv, the island voltages' gap between ridge_regulator and its Tian copy reg_tian;
 *   island_err_clk_mv (_0, _7 per code), |VISL - (0.95 V + k x 35.7 mV)| at the clocked core's
-*   average current (the rav operating point; up to 50 uA at ff, code 7, past the 0-40 uA of the
+*   average current (the rav operating point; up to 53 uA at ff, code 7, past the 0-40 uA of the
 *   island bench), worst of both codes.
 *
 * Island load (estimates, stated): cload 109 pF, the banks' MOS decoupling (8 x 13.6 pF in ridge_bank);
 * the regulator's own cap_cmim is inside ridge_regulator. The clocked core draws the charge per
-* cycle that the whole-macro runs measured: 11.7 / 12.6 / 15.8 pC at ss / tt / ff, code 0 (island
-* about 0.95 V), 15.0 / 16.2 / 20.2 pC at code 7 (about 1.2 V); the corner is read from its analog
+* cycle that the whole-macro runs measured (the .ci/run of d6c8ea9): 12.1 / 13.2 / 16.5 pC at
+* ss / tt / ff, code 0 (island about 0.96 V), 15.5 / 16.8 / 21.1 pC at code 7 (about 1.22 V); the corner is read from its analog
 * rail (vdda 3.0 / 3.3 / 3.6 V). The charge is split 56% on the rising edge and 44% on the falling
 * one, the split of the plan's first estimate (not measured), each edge a 2 ns conductance pulse
 * scaled with VISL as in benches/startup.sp. For the .ac runs the clock is stopped and the resistor
@@ -96,8 +96,8 @@ xcl  VISL VSS  cap_cmim w=100u l=100u m=14
 .param code=0 clk=0 vsa=0 lstp=0
 .param tclk=4u
 * charge per cycle by corner (read from vdda: 3.0 ss, 3.3 tt, 3.6 ff) and code
-.param qc0 = {vdda < 3.15 ? 11.7p : (vdda < 3.45 ? 12.6p : 15.8p)}
-.param qc7 = {vdda < 3.15 ? 15.0p : (vdda < 3.45 ? 16.2p : 20.2p)}
+.param qc0 = {vdda < 3.15 ? 12.1p : (vdda < 3.45 ? 13.2p : 16.5p)}
+.param qc7 = {vdda < 3.15 ? 15.5p : (vdda < 3.45 ? 16.8p : 21.1p)}
 .param qc = {code > 3.5 ? qc7 : qc0}
 .param vnom = {code > 3.5 ? 1.2 : 0.95}
 * edge conductance (S) for 56% / 44% of qc at vnom in a 2 ns pulse; average-load resistor
