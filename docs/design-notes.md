@@ -30,9 +30,11 @@ and 18.6 fC on the falling edge at tt (ss -20 C: 33.3/18.0 fC; ss 85 C: 34.7/18.
 give about 4.5 pC per rising edge before buffers and trees, so ≤ 30 mV of droop needs about 170 pF at
 1.2 V. The island carried about 190 pF: 165 pF of cap_cmim in the regulator (148 pF at bcs) and
 8 × 3.4 pF of MOS decoupling in the banks; since the code-7 droop at ff (Island regulator: droop over
-its budget at code 7), about 264 pF: 210 pF of cap_cmim (189 pF at bcs) and 8 × 6.8 pF. Island current of ridge_core on a bench supply (scratch,
-tt, 1.2 V, 2.5 MHz, one mismatch sample): 22.2 uA clocked, 1.2 uA with the clock held low, against
-the plan's 30-40 uA.
+its budget at code 7), about 264 pF: 210 pF of cap_cmim (189 pF at bcs) and 8 × 6.8 pF, and now
+about 320 pF: the same cap_cmim and 8 × 13.6 pF. Island current of ridge_core on a bench supply
+(scratch, tt, 1.2 V, 2.5 MHz, one mismatch sample, latch at m = 4): 22.2 uA clocked, 1.2 uA with the
+clock held low, against the plan's 30-40 uA; the latch at mx = 8, mc = 4 draws 12.1-21.1 pC a cycle
+in the whole macro (30-53 uA; `.ci/run` of d6c8ea9).
 
 ### Run time of the whole macro (F15)
 The review estimated about 75 s a clock. Measured (scratch, tt, one mismatch sample, KLU, the
