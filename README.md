@@ -44,43 +44,45 @@ that bench. The regulator, trees and shifters are schematic everywhere. Rows lab
 14 cap_cmim plates and bank decoupling m = 160; the divider's string at 400 kOhm); rows labelled
 "signoff sim" were run by `signoff sim CONFIG BENCH` on the tree named, one bench at a time. After
 the `.ci/run` of d6c8ea9 the clocked stand-ins of `startup` and `xcheck` were raised to the charge
-per cycle that run measured (12.1-21.1 pC, was 11.7-20.2); their rows name the signoff sim runs of
-that change. CI runs the whole sign-off again on every landing and prints its own figures.
+per cycle that run measured (12.1-21.1 pC, was 11.7-20.2); the `.ci/run` of 20170c2, on a clean
+clone, ran that tree whole and read every figure below again (the same figures to the digits shown
+for every row both runs hold). CI runs the whole sign-off again on every landing and prints its own
+figures.
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
-| function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; `.ci/run` of d6c8ea9 | met |
-| function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; `.ci/run` of d6c8ea9 | met |
-| tau | ≤ 150 ps | 138.76 ps at -20 C (plateau: local slopes 138.32-139.45 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.82%; island 0.9382 V at the test edge, 12.1 mV of droop); 88.45 ps at 85 C (spread 0.24%) | extracted; ss, code 0, one bank on a bench island; `.ci/run` of d6c8ea9 | met, 7.5% margin (the 10% aimed at is not reached: design notes, tau attempts) |
-| psrr | ≥ 26 dB | 37.34 dB (tt 39.07, ss 39.67, ff 37.34) | extracted; codes 0/7, both load ends, 100 kHz; `.ci/run` of d6c8ea9 | met |
-| phase_margin | ≥ 45 deg | 80.65 deg (tt 80.65, ss 80.84, ff 82.28) | extracted; codes 0/7, both load ends; `.ci/run` of d6c8ea9 | met |
-| startup_peak | ≤ 1.32 V | 1.2396 V (tt 1.2391, ss 1.2396, ff 1.2346) | schematic; every start-up order and trim step; `.ci/run` of d6c8ea9, and the same from signoff sim startup on this tree | met |
-| startup_settle | ≤ 100 us | 78.2 us (tt 51.4, ss 78.2, ff 30.6; the late reference at ss; the clock-stopped 7 → 0 step 46 us at ss) | schematic; `.ci/run` of d6c8ea9, and the same figures from signoff sim startup on this tree (clocked stand-in at 21.1 pC) | met |
-| power | ≤ 200 uW | 138.7 uW (samples 138.1 and 138.7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; `.ci/run` of d6c8ea9 | met |
+| function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; `.ci/run` of 20170c2 | met |
+| function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; `.ci/run` of 20170c2 | met |
+| tau | ≤ 150 ps | 138.76 ps at -20 C (plateau: local slopes 138.32-139.45 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.82%; island 0.9382 V at the test edge, 12.1 mV of droop); 88.45 ps at 85 C (spread 0.24%) | extracted; ss, code 0, one bank on a bench island; `.ci/run` of 20170c2 | met, 7.5% margin (the 10% aimed at is not reached: design notes, tau attempts) |
+| psrr | ≥ 26 dB | 37.34 dB (tt 39.07, ss 39.67, ff 37.34) | extracted; codes 0/7, both load ends, 100 kHz; `.ci/run` of 20170c2 | met |
+| phase_margin | ≥ 45 deg | 80.65 deg (tt 80.65, ss 80.84, ff 82.28) | extracted; codes 0/7, both load ends; `.ci/run` of 20170c2 | met |
+| startup_peak | ≤ 1.32 V | 1.2396 V (tt 1.2391, ss 1.2396, ff 1.2346) | schematic; every start-up order and trim step; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
+| startup_settle | ≤ 100 us | 78.2 us (tt 51.4, ss 78.2, ff 30.6; the late reference at ss; the clock-stopped 7 → 0 step 46 us at ss) | schematic; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
+| power | ≤ 200 uW | 138.7 uW (samples 138.1 and 138.7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; `.ci/run` of 20170c2 | met |
 | entropy | ≥ 0.95 | not built | | pending |
 | entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
 | model_agreement | ≤ 15 % | not built | | pending |
 | counter_bench, counter_reset | 0 | not built | | pending |
 | counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
-| island_error (project, R1) | ≤ 18 mV | 15.73 mV (tt 14.42, ss 12.72, ff 15.73) | schematic; codes 0/7, loads 0/40 uA; `.ci/run` of d6c8ea9 | met |
-| island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 4.27 mV at code 0, 5.12 mV at code 7 | schematic; tt, 30 samples; `.ci/run` of d6c8ea9 | met |
-| parity_changes (project) | ≥ 1 | 16 at tt, code 0 (tt 16 / 24, ss 18 / 24, ff 18 / 17; code 0 / code 7) | extracted; `.ci/run` of d6c8ea9 | met |
-| observe_path (project) | obs_errors = 0 | 0 in all six runs, both codes | extracted; `.ci/run` of d6c8ea9 | met |
-| island_droop (project, F13) | ≤ 30 mV | 26.96 mV at ff, code 7 (ff 19.99 at code 0; tt 16.31 / 22.36, ss 14.09 / 19.31 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.955-0.962 V at code 0, 1.216-1.222 V at code 7; charge per cycle 12.1-21.1 pC | extracted; `.ci/run` of d6c8ea9 | met (33.1 mV at ff, code 7 before the island's decoupling was doubled: design notes, droop over its budget at code 7) |
+| island_error (project, R1) | ≤ 18 mV | 15.73 mV (tt 14.42, ss 12.72, ff 15.73) | schematic; codes 0/7, loads 0/40 uA; `.ci/run` of 20170c2 | met |
+| island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 4.27 mV at code 0, 5.12 mV at code 7 | schematic; tt, 30 samples; `.ci/run` of 20170c2 | met |
+| parity_changes (project) | ≥ 1 | 16 at tt, code 0 (tt 16 / 24, ss 18 / 24, ff 18 / 17; code 0 / code 7) | extracted; `.ci/run` of 20170c2 | met |
+| observe_path (project) | obs_errors = 0 | 0 in all six runs, both codes | extracted; `.ci/run` of 20170c2 | met |
+| island_droop (project, F13) | ≤ 30 mV | 26.96 mV at ff, code 7 (ff 19.99 at code 0; tt 16.31 / 22.36, ss 14.09 / 19.31 at codes 0 / 7); island at the first edge after the 20 us pre-roll 0.955-0.962 V at code 0, 1.216-1.222 V at code 7; charge per cycle 12.1-21.1 pC | extracted; `.ci/run` of 20170c2 | met (33.1 mV at ff, code 7 before the island's decoupling was doubled: design notes, droop over its budget at code 7) |
 | parity_errors, parity_inputs (project, R6; `make parity`) | 0; 24 of 24 | 0 and 24 at tt, ss and ff | extracted; `make parity` on the tree of 27adf98 (latch mx = 8, mc = 4), 14-15 minutes a corner, three at once | met |
-| latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of d6c8ea9 | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
+| latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of 20170c2 | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
 | select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0045 at ss (tt 0.0029, ff 0.0023) | extracted; signoff sim balance on the tree of d710ee8 (σn's reset part integrated, bank decoupling m = 160) | met |
 | neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0359 at ss (tt 0, ff 0.0092); σn 0.218 / 0.333 / 0.424 ps at ss / tt / ff (evaluate 0.156 / 0.286 / 0.384, reset 0.152 / 0.171 / 0.180 ps) | extracted; signoff sim balance on the tree of d710ee8 | met (at ss with the latch at mx = 4 it read 0.179) |
 | hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2510 ps at code 7 (3370 ps at code 0; island at the first edge after the 20 us pre-roll 0.9569 and 1.2084 V) | extracted; ff, 85 C, VDD 1.08 V; signoff sim hold on the tree of d710ee8 | met |
-| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of d6c8ea9 | met |
-| noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of d6c8ea9 | met |
-| ota_headroom (project, F10) | ≥ 150 mV | 185.2 mV at ff (tt 211.4, ss 224.4) | schematic; codes 0/7 at 40 uA; `.ci/run` of d6c8ea9 | met |
-| ota_pole_ratio (project, F5, F14) | ≥ 5 | 9.34 at ss (tt 12.41, ff 17.33) | extracted; `.ci/run` of d6c8ea9 | met |
-| loop_replica (project) | ≤ 1 mV | below 1.2e-9 mV at every corner | extracted; `.ci/run` of d6c8ea9 | met |
-| clock_start_margin, load_step_margin (project, F3; `xcheck`) | ≥ 45 deg | 76.3 deg at every corner and code: no ringing resolved, so the bound of critical damping is printed; the .ac margin at the same load 82-87 deg | schematic; signoff sim xcheck on this tree (the stand-in at the charge of the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met (a bound) |
-| psrr_clocked_agree, psrr_clocked (project, F3; `xcheck`) | ≤ 3 dB; ≥ 26 dB | 0.025 dB (tt 0.025, ss 0.024, ff 0.022; [0.040]); 37.60 dB while clocked (tt 39.28, ss 39.79; [37.64]) | schematic; signoff sim xcheck on this tree (the stand-in at the charge of the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge); 100 mV sine at 100 kHz, difference of two runs | met |
-| island_error_clocked (project; `xcheck`) | ≤ 18 mV | 16.99 mV at ff (tt 6.22, ss 2.82; [16.07]): the island at the core's own average current, 52 uA at ff, code 7 | schematic; signoff sim xcheck on this tree (the stand-in at the charge of the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
-| tap_flat (project, F5; `xcheck`) | ≤ 11.3 deg | 7.82 deg at ss (tt 6.87, ff 3.71; [7.84]): the divider tap leads (without its cap it would lag up to 9.6 deg) | schematic; signoff sim xcheck on this tree (the stand-in at the charge of the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
+| shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of 20170c2 | met |
+| noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of 20170c2 | met |
+| ota_headroom (project, F10) | ≥ 150 mV | 185.2 mV at ff (tt 211.4, ss 224.4) | schematic; codes 0/7 at 40 uA; `.ci/run` of 20170c2 | met |
+| ota_pole_ratio (project, F5, F14) | ≥ 5 | 9.34 at ss (tt 12.41, ff 17.33) | extracted; `.ci/run` of 20170c2 | met |
+| loop_replica (project) | ≤ 1 mV | below 1.2e-9 mV at every corner | extracted; `.ci/run` of 20170c2 | met |
+| clock_start_margin, load_step_margin (project, F3; `xcheck`) | ≥ 45 deg | 76.3 deg at every corner and code: no ringing resolved, so the bound of critical damping is printed; the .ac margin at the same load 82-87 deg | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met (a bound) |
+| psrr_clocked_agree, psrr_clocked (project, F3; `xcheck`) | ≤ 3 dB; ≥ 26 dB | 0.025 dB (tt 0.025, ss 0.024, ff 0.022; [0.040]); 37.60 dB while clocked (tt 39.28, ss 39.79; [37.64]) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge); 100 mV sine at 100 kHz, difference of two runs | met |
+| island_error_clocked (project; `xcheck`) | ≤ 18 mV | 16.99 mV at ff (tt 6.22, ss 2.82; [16.07]): the island at the core's own average current, 52 uA at ff, code 7 | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
+| tap_flat (project, F5; `xcheck`) | ≤ 11.3 deg | 7.82 deg at ss (tt 6.87, ff 3.71; [7.84]): the divider tap leads (without its cap it would lag up to 9.6 deg) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
 | array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml (signoff sim) and in the `.ci/run` of db2c93a (SIGNOFF PASS) | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
@@ -109,34 +111,35 @@ width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe
 ## Run time and CPU plan
 
 Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes. The figures below are
-read from the time stamps of each run's folder in the `.ci/run` of d6c8ea9 on a clean clone (8 cores,
-eight runs at once for most of it): 49.9 minutes wall; the runs add up to about 390 CPU-minutes.
+read from the time stamps of each run's folder in the `.ci/run` of 20170c2 on a clean clone (8 cores,
+eight runs at once for most of it): 52.7 minutes wall; the runs add up to about 410 CPU-minutes.
 
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | 43.7-47.6 (tt 45.1-45.5, ss 45.8-47.6, ff 43.7-45.3) | 273 (six cores) |
-| power | 2 (tt × 2 samples) | 18.7 (with the 20 us pre-roll) | 37 |
-| tau | 2 (ss at -20 and 85 C) | 8.3-8.8 (one bank) | 17 |
-| loop | 3 | 5.0-7.0 | 17 |
-| xcheck | 3 | 3.3-4.6 | 11 |
-| latch_m | 2 (ss at -20 and 85 C) | 4.2-4.3 (five widths at reltol 1e-6) | 9 |
-| psrr | 3 | 2.2-3.0 | 8 |
-| startup | 3 | 2.1-2.2 | 7 |
+| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | 45.8-49.0 (tt 46.5-47.1, ss 46.8-49.0, ff 45.8-46.5) | 282 (six cores) |
+| power | 2 (tt × 2 samples) | 18.4-18.6 (with the 20 us pre-roll) | 37 |
+| tau | 2 (ss at -20 and 85 C) | 8.6-9.0 (one bank) | 18 |
+| loop | 3 | 5.5-8.0 | 20 |
+| xcheck | 3 | 4.4-6.1 | 15 |
+| latch_m | 2 (ss at -20 and 85 C) | 5.5-5.7 (five widths at reltol 1e-6) | 11 |
+| psrr | 3 | 2.5-3.5 | 9 |
+| startup | 3 | 2.6-2.8 | 8 |
 | island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 | about 3 |
 | shift, noise, regload | 3 each | under 0.5 | about 2 |
 | array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 |
-| **all but the macro, built** | | | **about 117** |
+| **all but the macro, built** | | | **about 129** |
 | reserved, by estimate: the entropy command | 6 | about 5 (model) | 30 |
 | reserved, by estimate: model agreement | 3 | about 5 (one latch over 1-100 ps of skew) | 15 |
 | reserved, by estimate: the counter's bench, reset test and flow | | | 15 |
 | reserved, by estimate: the fault reruns still to come (circuit-model fault, logic fault) | | | 10 |
-| **all but the macro, with the reserve** | | | **about 187 (plan: about 200)** |
+| **all but the macro, with the reserve** | | | **about 199 (plan: about 200)** |
 
 The six macro runs hold six cores; the rest runs on the other two beside them, longest first as
-signoff schedules them, so the wall time is set by the slowest macro run: 47.6 minutes in the
-`.ci/run` of d6c8ea9. The whole `.ci/run` took 49.9 minutes wall, within the plan's 90 (the limit
-is 120). The `.ci/run` of d710ee8 before it failed: three macro runs stopped 5-6 ns after their
-start (design notes: the start from initial conditions stopped three runs).
+signoff schedules them, so the wall time is set by the slowest macro run: 49.0 minutes in the
+`.ci/run` of 20170c2 (47.6 in the `.ci/run` of d6c8ea9, 49.9 minutes wall). The whole `.ci/run` of
+20170c2 took 52.7 minutes wall, within the plan's 90 (the limit is 120). The `.ci/run` of d710ee8
+failed: three macro runs stopped 5-6 ns after their start (design notes: the start from initial
+conditions stopped three runs).
 
 Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
 ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 11), `make parity` (the forced-pattern

@@ -342,7 +342,8 @@ is in the README.
   with the divider's re-centring (design notes: island error over its limit at the fast, hot,
   low-VDDA crossing): 16.07 mV at ff (signoff sim xcheck), now the project row island_error_clocked.
   The `.ci/run` of d6c8ea9 then measured up to 21.1 pC a cycle (52 uA at ff, code 7); with the
-  stand-in raised to it, 16.99 mV (signoff sim xcheck): met with 1 mV to spare.
+  stand-in raised to it, 16.99 mV (signoff sim xcheck, and the same in the `.ci/run` of 20170c2):
+  met with 1 mV to spare.
 - Rejection while clocked agrees with .ac to 0.04 dB at every corner and code (37.7-42.1 dB; the
   50 and 100 mV sines agree to 0.04 dB, so the difference is linear).
 
@@ -374,7 +375,7 @@ is in the README.
   us. macro at ff, extracted: 26.8 mV at code 7 (sample 2) and 20.0 mV at code 0, 0 bit and 0 observe
   errors; tau at ss 138.76 ps at -20 C and 88.45 ps at 85 C (140.87 / 89.33 before: the test edge's
   droop 12.1 mV against 14.1). Cost: 1.5 uA more from VDDA (about 5 uW at 3.3 V) and 1600 um2 more of
-  hv gate a bank. In the `.ci/run` of d6c8ea9: droop 26.96 mV at ff, code 7 (19.99 at code 0;
+  hv gate a bank. In the `.ci/run` of d6c8ea9 (and the same in that of 20170c2): droop 26.96 mV at ff, code 7 (19.99 at code 0;
   tt 16.31 / 22.36, ss 14.09 / 19.31 mV at codes 0 / 7): island_droop met at every corner and both
   codes; 0 bit and 0 observe errors in all six runs; power 138.7 uW (133.3 before).
 - Seen on the way: the startup bench's clocked cases stood in for the core by the first cut's
