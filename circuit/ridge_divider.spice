@@ -12,8 +12,8 @@
 * The mux is a binary tree of sg13_hv NMOS switches whose gates swing to VDDA, so each is well on at a
 * 0.6 V tap (Ridge architecture, Design decisions: Trim switches). They carry no DC current.
 * The top segment is bypassed by a cap_cmim against the tap pole (about 0.1 MOhm into the mux and the
-* OTA gate; 13-30 MHz without the cap, 9.6 deg of lag at the loop's UGB at ss, review F5): its zero
-* (2.7 MHz) sits below that pole, so the tap leads 2.8-7.8 deg at the UGB (benches/xcheck.sp).
+* OTA gate; 13-30 MHz without the cap, up to 9.7 deg of lag at the loop's UGB at ss, review F5): its
+* zero (2.7 MHz) sits below that pole, so the tap leads 2.9-7.8 deg at the UGB (benches/xcheck.sp).
 *
 * Ports: VISL FB T0 T0B T1 T1B T2 T2B VSS
 .subckt ridge_divider VISL FB T0 T0B T1 T1B T2 T2B VSS
@@ -29,7 +29,7 @@ xr6  tp6  tp7  VSS rhigh w=0.5u l=3.69u m=2    ; 12.3 kOhm, one step
 xrb  tp7  VSS  VSS rhigh w=0.5u l=123.44u m=2  ; tap 7 -> VSS, 400.0 kOhm
 xcff VISL tp0  cap_cmim w=11.5u l=11.5u m=2    ; 0.4 pF feed-forward: 147k x 0.4p = 59 ns (2.7 MHz), as the 800 kOhm string's 0.2 pF
 * --- mux, level 0 (T0 selects the odd taps)
-xm0  tp0  T0B  m01  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1   ; minimum switch: a few kOhm on at Vgs > 2.4 V against 0.19 MOhm of tap
+xm0  tp0  T0B  m01  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1   ; minimum switch: a few kOhm on at Vgs > 2.4 V against about 0.1 MOhm of tap
 xm1  tp1  T0   m01  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1   ; as xm0
 xm2  tp2  T0B  m23  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1   ; as xm0
 xm3  tp3  T0   m23  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1   ; as xm0

@@ -82,7 +82,7 @@ figures.
 | clock_start_margin, load_step_margin (project, F3; `xcheck`) | ≥ 45 deg | 76.3 deg at every corner and code: no ringing resolved, so the bound of critical damping is printed; the .ac margin at the same load 82-87 deg | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met (a bound) |
 | psrr_clocked_agree, psrr_clocked (project, F3; `xcheck`) | ≤ 3 dB; ≥ 26 dB | 0.025 dB (tt 0.025, ss 0.024, ff 0.022; [0.040]); 37.60 dB while clocked (tt 39.28, ss 39.79; [37.64]) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge); 100 mV sine at 100 kHz, difference of two runs | met |
 | island_error_clocked (project; `xcheck`) | ≤ 18 mV | 16.99 mV at ff (tt 6.22, ss 2.82; [16.07]): the island at the core's own average current, 52 uA at ff, code 7 | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
-| tap_flat (project, F5; `xcheck`) | ≤ 11.3 deg | 7.82 deg at ss (tt 6.87, ff 3.71; [7.84]): the divider tap leads (without its cap it would lag up to 9.6 deg) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
+| tap_flat (project, F5; `xcheck`) | ≤ 11.3 deg | 7.82 deg at ss (tt 6.87, ff 3.71; [7.84]): the divider tap leads (without its cap it would lag up to 9.7 deg) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
 | array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml (signoff sim) and in the `.ci/run` of db2c93a (SIGNOFF PASS) | met |
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not

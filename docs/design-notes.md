@@ -335,8 +335,9 @@ is in the README.
   0.002-0.17% of a 4.4-17.7 mV sag, settled within one clock), so both step rows print the bound of
   critical damping, 76.3 deg, beside the .ac margin of the same operating point (82-87 deg).
 - Seen: the divider's comment said the feed-forward cap cancels the tap pole; it puts its zero
-  (2.7 MHz) well below that pole (13-30 MHz), and the tap leads 2.8-7.8 deg at the loop's UGB.
-  Comment corrected; without the cap the tap would lag up to 9.6 deg (ss).
+  (2.7 MHz) well below that pole (13-30 MHz), and the tap leads at the loop's UGB. Comment
+  corrected. In the `.ci/run` of 20170c2 (schematic) the tap leads 2.9-7.8 deg over the corners
+  and codes 0 and 7, and without the cap it would lag up to 9.7 deg (ss, code 0).
 - Seen: the clocked core's average current at ff, code 7 is 49.6 uA, past the 0-40 uA over which
   island_error is judged; there the island stood 20.3 mV under its code (18 mV allowed). Fixed
   with the divider's re-centring (design notes: island error over its limit at the fast, hot,

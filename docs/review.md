@@ -19,7 +19,7 @@ through its extraction, schematic otherwise.
 | F2 | Code-by-code model draws invent trim gain; a shared clock net makes skew unmeasurable | pins: SN and RN are separate pins of ridge_latch and ridge_array16, tied in ridge_bank; the model tests come with the model | pins done (circuit); the model and its tests are not built (signoff/pending) |
 | F3 | .ac benches can't see "all latches switching"; CLK high parks the latches metastable | `loop` and `psrr` hold CLK low with the whole ridge_core at rest as the light load, and add a kit rppd resistor for the heavy end (≈70 uA); both print the island current at each operating point. Transient cross-checks in `xcheck` (the regulator alone, the clocked core stood in for by its measured charge per cycle): the clock-start step and a small load step (rows clock_start_margin, load_step_margin), the 100 kHz VDDA sine while clocked as the difference of two runs with 100 and 50 mV (psrr_clocked_agree within 3 dB of .ac, psrr_clocked) | `.ci/run` of 20170c2: pm_deg 80.65-82.28, psrr_db 37.34-39.67; the steps show no ringing at any corner or code (the bound 76.3 deg printed; .ac at the same load 82-87 deg); rejection while clocked 37.60-39.79 dB, within 0.025 dB of .ac, with the stand-in at the charge measured in the `.ci/run` of d6c8ea9 (which read 37.64-39.81 dB, within 0.040 dB, at the older charge): met |
 | F4 | A partner latch steers its neighbour through the shadow XOR | XOR and shadow XOR driven from the T1 taps (ridge_array16, ridge_bank); `balance` bench: partner forced to 0 then 1; project row neighbour_balance (≤ 0.1 σn, tt, ss, ff) | CI run, extracted, no mismatch: neighbour_shift_sigma = 0.0021 / 0.079 / 0.0016 at tt / ss / ff: met (the schematic's 0.122 at ss fell to 0.079 with the drawn array's wiring; design notes). The row is now in `make guards` |
-| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.4 pF cap_cmim feed-forward across the top segment (the string halved to 400 kOhm); `xcheck`: the .ac from VISL to the OTA's (-) input with and without the cap, row tap_flat (≤ 11.3 deg at the UGB) | `.ci/run` of 20170c2: pm_deg 80.65 / 80.84 / 82.28 at tt / ss / ff; the tap pole alone at 13-30 MHz (up to 9.6 deg of lag at the UGB, ss); with the cap the tap leads 3.7-7.8 deg (tap_flat met) |
+| F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.4 pF cap_cmim feed-forward across the top segment (the string halved to 400 kOhm); `xcheck`: the .ac from VISL to the OTA's (-) input with and without the cap, row tap_flat (≤ 11.3 deg at the UGB) | `.ci/run` of 20170c2: pm_deg 80.65 / 80.84 / 82.28 at tt / ss / ff; the tap pole alone at 13-30 MHz (up to 9.7 deg of lag at the UGB, ss); with the cap the tap leads 2.9-7.8 deg over corners and codes (each corner's worst 3.7-7.8 deg; tap_flat met) |
 | F6 | hv devices over their rating when VDDA > 3.0 V | `startup` prints lv_max_v and hv_max_v over every start-up case | first-cut CI: hv_max_v 3.303 / 3.004 / 3.603 V, lv_max_v 1.223 / 1.221 / 1.320 V at tt / ss / ff (1.320 V is the VDD rail itself at ff). Printed only; no row yet. Not printed by the macro bench Since (startup at the locked corners and at the crossings, make crossings, tree of commit b549dce with the startup bench's trim-step source mended): hv_max_v 3.6026 V at ff and 3.6025 V at ff with wcs, 2.6 mV over the 3.6 V rail taken as the ceiling; node not yet found; listed in signoff/pending (hv_ceiling) |
 | F7 | The sampling edge is also the latches' reset edge | `hold` bench, codes 0 and 7: hold_ps, setup_ns; project row hold_margin (≥ 500 ps at the crossing ff, 85 C, VDD 1.08 V); the bench waits the macro's 20 us clock-free pre-roll, and its forcing currents are on only while CLK is high | signoff sim hold (`make guards`' configuration) on the tree of d710ee8, extracted, no mismatch: 2510 ps at code 7, 3370 ps at code 0, island at the first edge 1.2084 / 0.9569 V: met. Held on through reset, the forcing currents had loaded the island by 64 uA (0.929 V at code 0; design notes: hold bench's forcing currents held the island under its code) |
 | F8 | Level shifters fail at rail combinations no locked corner reaches | `shift` bench: both shifters with their next stage, both directions, at every pairing of the low and high rails; project row shifter_flips (24 of 24, tt, ss, ff); DC current margin by hand | signoff sim: flips = 24 of 24 at tt, ss and ff (worst delays 568 ps lshift, 10.7 ns hvshift); met. Earlier scratch runs at sf and fs, -20 C: 24 of 24 each. Current margin: ridge_lshift 5.6× at ss and sf, -20 C (0.95 → 1.32 V); ridge_hvshift 11.8× at ss, 12.6× at sf, -20 C (1.08 → 3.6 V); ≥ 2× wanted |
