@@ -11,7 +11,7 @@ CONFIG := signoff/ridge.toml
 ARRAY := signoff/array.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity guards scurve tau8
+.PHONY: all deps macro test signoff pending check tables benches clean layout rules mismatch crossings parity guards scurve tau8 skewcheck plots
 
 all: macro
 
@@ -89,9 +89,10 @@ parity: layout
 	signoff sim benches/recorded/parity.toml parity -j 3 --out build/parity
 
 # The review guards that CI does not hold (benches/recorded/guards.toml): select and neighbour
-# balance at tt, ss and ff (F1, F4) and the hold margin at fast, hot, low core rail (F7).
+# balance at tt, ss and ff (F1, F4), the hold margin at fast, hot, low core rail (F7), and the
+# units' balance in their bank's own trees.
 guards: layout
-	signoff sim benches/recorded/guards.toml balance hold -j 4 --out build/guards
+	signoff sim benches/recorded/guards.toml balance hold bank_balance -j 4 --out build/guards
 
 # The S-curve (review R11): one latch's decisions under seeded noise sized from the noise bench at
 # ss, -20 C, five skews around its balance skew, a probit fit (benches/recorded/scurve.toml).
@@ -109,6 +110,18 @@ tau8: layout
 	s0=$$(sed -n 's/^s0_ps = //p' build/tau8/one/spec/tau/ss_temp_-20.0/run.log); \
 	signoff sim benches/recorded/tau8.toml tau8 --corner ss --at temp=-20 --at s0=$${s0}p --out build/tau8/m20
 	$(PYTHON) -m ridge.tau_fit build/tau8/m20/spec/tau8/ss_s0_*_temp_-20.0/run.log
+
+# The entropy command's balance skews against bisection on the same 32 extracted units, at tt,
+# 25 C, codes 0 and 7 (benches/recorded/skewcheck.toml; sample 1 is the draw of the entropy
+# command's first tt run).
+skewcheck: layout
+	signoff sim benches/recorded/skewcheck.toml skewcheck --corner tt --samples 2 -j 2 --out build/skewcheck
+
+# The datasheet's plots (docs/*.png) from the run folders of a whole sign-off run (make signoff or
+# make check first): island against code, rejection, loop gain, tau against code and temperature,
+# the entropy of the 100 model dies.
+plots:
+	$(PYTHON) docs/plots/make_plots.py build/signoff/ridge
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@
 *   pole_ratio_*    OTA pole over unity-gain frequency (>= 5 asked)
 *   pm_deg_*        phase margin
 * And the worst over the four cases: pole_ratio (review F14, >= 5) beside pm_deg; replica_dv_mv (below).
+* Curves (wrdata into the run's folder, for the datasheet's plots; no row reads them):
+*   loop_<case>.dat   frequency (Hz), loop gain (dB) and its phase (deg) from 10 kHz to 50 MHz
 * Loads (F3): CLK held low, so the latches sit in reset. Light end: the whole core at rest. Heavy end:
 * the same plus a kit rppd resistor drawing twice the average island current, 70 uA at either code.
 * The loop is broken between the OTA output and the Gm gate by a Tian probe (series voltage injection,
@@ -90,6 +92,8 @@ rc2  vc2 0 30k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let pmw = 1000
 let prw = 1000
 op
@@ -141,6 +145,7 @@ foreach k 1 2 3 4
   let t = -1 / (1 - 1 / (2 * ({$pv}.i1 * g2 - {$pv}.g1 * i2) + {$pv}.g1 + i2))
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
+  wrdata loop_{$case}.dat tdb tph
   meas ac ugb when tdb=0 fall=1
   meas ac phu find tph at=$&ugb
   let pm = 180 + phu

@@ -9,6 +9,8 @@
 *   visl_*      island voltage at the operating point
 *   psrr_db_*   rejection at 100 kHz
 *   psrr_min_db_*  lowest rejection from 1 kHz to 100 MHz
+* Curves (wrdata into the run's folder, for the datasheet's plots; no row reads them):
+*   psrr_<case>.dat   frequency (Hz) and rejection (dB) from 1 kHz to 100 MHz
 * Loads (F3): CLK held low, so the latches sit in reset. Light end: the whole core at rest. Heavy end:
 * the same plus a kit rppd resistor drawing twice the average island current, 70 uA at either code.
 * .ac with 1 V on VDDA; the reference and the bias come from sources tied to ground, so only the rail
@@ -56,6 +58,8 @@ rs7  nh7 0 1e12
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let psw = 1000
 * one netlist for all cases: the bench switches are changed by alter, never by reset
 foreach k 1 2 3 4
@@ -83,6 +87,7 @@ foreach k 1 2 3 4
   echo visl_$case = $&vop
   ac dec 10 1k 100meg
   let rej = -db(v(visl))
+  wrdata psrr_{$case}.dat rej
   meas ac ps find rej at=100k
   meas ac psmin min rej
   echo psrr_db_$case = $&ps

@@ -59,11 +59,11 @@ figures.
 | startup_peak | ≤ 1.32 V | 1.2396 V (tt 1.2391, ss 1.2396, ff 1.2346) | schematic; every start-up order and trim step; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
 | startup_settle | ≤ 100 us | 78.2 us (tt 51.4, ss 78.2, ff 30.6; the late reference at ss; the clock-stopped 7 → 0 step 46 us at ss) | schematic; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
 | power | ≤ 200 uW | 138.7 uW (samples 138.1 and 138.7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; `.ci/run` of 20170c2 | met |
-| entropy | ≥ 0.95 | not built | | pending |
-| entropy_stretch | ≥ 0.99 (stretch) | not built | | printed only |
-| model_agreement | ≤ 15 % | not built | | pending |
-| counter_bench, counter_reset | 0 | not built | | pending |
-| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
+| entropy | ≥ 0.95 | hmin_95 0.99246 at ff (tt 0.99296 / 0.99316, ss 0.99283 / 0.99298, ff 0.99293 / 0.99246; samples 1 / 2) | model (100 dies trimmed once at 25 C, lowest of -20 / 25 / 85 C; skews, noise and tau from the extracted units); scratch runs of the entropy command on this tree | met |
+| entropy_stretch | ≥ 0.99 (stretch) | 0.99246 (the same runs) | model | met (printed only) |
+| model_agreement | ≤ 15 % | 6.03 % at ss (tt 3.11, ff 5.01) | model against extracted (one latch in its array, codes 0 and 7, 1-100 ps); scratch runs of the agreement command on this tree | met |
+| counter_bench, counter_reset | 0 | 0 failures over 15 model-stream cases; 0 unknown output bits in 41 reset trials | Icarus, no corner; scratch run of the counter bench | met |
+| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | 197.49 ns (slow), 0.190 ns (fast), 0 | stock ORFS flow on ihp-sg13g2, slow and fast Liberty with a 5% derate; scratch run of counter_flow | met |
 | island_error (project, R1) | ≤ 18 mV | 15.73 mV (tt 14.42, ss 12.72, ff 15.73) | schematic; codes 0/7, loads 0/40 uA; `.ci/run` of 20170c2 | met |
 | island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 4.27 mV at code 0, 5.12 mV at code 7 | schematic; tt, 30 samples; `.ci/run` of 20170c2 | met |
 | parity_changes (project) | ≥ 1 | 16 at tt, code 0 (tt 16 / 24, ss 18 / 24, ff 18 / 17; code 0 / code 7) | extracted; `.ci/run` of 20170c2 | met |
@@ -84,6 +84,10 @@ figures.
 | island_error_clocked (project; `xcheck`) | ≤ 18 mV | 16.99 mV at ff (tt 6.22, ss 2.82; [16.07]): the island at the core's own average current, 52 uA at ff, code 7 | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
 | tap_flat (project, F5; `xcheck`) | ≤ 11.3 deg | 7.82 deg at ss (tt 6.87, ff 3.71; [7.84]): the divider tap leads (without its cap it would lag up to 9.7 deg) | schematic; `.ci/run` of 20170c2 (the stand-in at the charge measured in the `.ci/run` of d6c8ea9, which read the figures in brackets at the older charge) | met |
 | array_skew (`signoff/array.toml`) | ≤ 0.5 ps | 0.127 ps (0.117-0.127 over tt, ss, ff; latch mx = 8, mc = 4) | extracted, the array alone; signoff run signoff/array.toml (signoff sim) and in the `.ci/run` of db2c93a (SIGNOFF PASS) | met |
+
+The datasheet, `docs/datasheet.md`, holds the locked rows with their labels and runs, the pins and
+operating conditions, the trim procedure and the plots (island against code, rejection, loop gain,
+tau against code and temperature, the model dies' entropy after trim, the drawn array).
 
 Everything open is listed in `signoff/pending`; a sign-off run of this tree ends SIGNOFF OPEN, not
 PASS, until those rows are met and those parts are built.
@@ -127,12 +131,12 @@ eight runs at once for most of it): 52.7 minutes wall; the runs add up to about 
 | island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 | about 3 |
 | shift, noise, regload | 3 each | under 0.5 | about 2 |
 | array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 |
-| **all but the macro, built** | | | **about 129** |
-| reserved, by estimate: the entropy command | 6 | about 5 (model) | 30 |
-| reserved, by estimate: model agreement | 3 | about 5 (one latch over 1-100 ps of skew) | 15 |
-| reserved, by estimate: the counter's bench, reset test and flow | | | 15 |
-| reserved, by estimate: the fault reruns still to come (circuit-model fault, logic fault) | | | 10 |
-| **all but the macro, with the reserve** | | | **about 199 (plan: about 200)** |
+| **all but the macro, before the model, the counter and their faults** | | | **about 129** |
+| entropy (command: 32 extracted units, 8 codes, 3 temperatures; .noise; 100 model dies) | 6 (tt, ss, ff × 2 samples) | about 10-11 (scratch runs) | about 63 |
+| agreement (command: 32 extracted units, codes 0 and 7, 11 compared skews) | 3 | 3.4-3.5 (scratch runs) | about 11 |
+| counter (Icarus bench and reset test), counter_flow (stock ORFS flow, two STA sessions) | 1 + 1 | under 0.1; about 1.1 | about 1.2 |
+| fault reruns added: the logic fault (the counter bench), the array's second layout fault (array_skew at 3 corners) | | | about 3 |
+| **all but the macro, by estimate from the scratch runs** | | | **about 207 (plan: about 200)** |
 
 The six macro runs hold six cores; the rest runs on the other two beside them, longest first as
 signoff schedules them, so the wall time is set by the slowest macro run: 49.0 minutes in the
@@ -157,10 +161,12 @@ mismatch` at -20 C and the island bench at the six crossings were run again.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA image:
-ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and `signoff`):
 
     make          # the main job: draws the array, then the whole macro on transistors at typical
-    make check    # what CI runs: installs the Python packages (pytest, klayout, gdstk), draws the array,
+    make check    # what CI runs: installs the Python packages (pytest, klayout, gdstk, numpy,
+                  # matplotlib), draws the array,
                   # runs the tests, then `signoff run signoff/array.toml` (the drawn array: DRC, LVS,
                   # extraction, its row and planted fault) beside `signoff run signoff/ridge.toml`
                   # (the whole sign-off), then prints the open items of signoff/pending
@@ -171,17 +177,23 @@ on the list of open items, `signoff/pending`, which `make check` prints.
 
 Other targets: `make layout` (the GDS of ridge_array16 into `build/layout/`, never committed),
 `make rules` (the kit's LU.b and wide-line space rules measured on it), `make benches` (the
-generated includes under `benches/inc/`), and the recorded runs outside CI: `make guards`,
-`make parity`, `make mismatch`, `make crossings`, `make scurve`, `make tau8` (configurations in
-`benches/recorded/`).
+generated includes under `benches/inc/`), `make plots` (the datasheet's PNGs from the run folders of
+a whole sign-off run), and the recorded runs outside CI: `make guards`, `make parity`,
+`make mismatch`, `make crossings`, `make scurve`, `make tau8`, `make skewcheck` (configurations in
+`benches/recorded/`). The entropy estimate of a bit file: `python3 -m ridge.estimator FILE`; the
+production trim on a file of counts: `python3 -m ridge.trim FILE`. The datasheet:
+`docs/datasheet.md`.
 
 ## Files
 
 `circuit/` one hand-written SPICE subcircuit a block · `layout/` the array's drawing script and its
 PNG writer · `benches/` ngspice decks, one a figure group; `benches/inc/` their generated includes,
 `benches/gen/` the generators; `benches/recorded/` the configurations of the recorded runs ·
-`benches/tables/` gm/ID and delay tables with their generator · `ridge/` Python product code (bench
-measurements, the rules check, the mismatch statistics, the S-curve's probit fit, the eight-bank
-tau run's fit) · `tests/` pytest, `tests/cases/` its inputs,
-`tests/faults/` the planted faults · `signoff/` the configurations, the copy of the locked limits, the
-open items · `docs/` design notes, review table, the layout's PNG.
+`benches/tables/` gm/ID and delay tables with their generator · `ridge/` Python product code (the
+latch-array model and its characterisation, the entropy and agreement commands, the SP 800-90B
+estimator, the production trim search, bench measurements, the rules check, the mismatch
+statistics, the S-curve's probit fit, the eight-bank tau run's fit) · `rtl/` the counter
+(SystemVerilog) · `tb/` its Icarus benches · `flow/` its stock OpenROAD flow script · `tests/`
+pytest, `tests/cases/` its inputs, `tests/faults/` the planted faults · `signoff/` the
+configurations, the copy of the locked limits, the open items · `docs/` datasheet, design notes,
+review table, the plots and their generator (`docs/plots/`), the layout's PNG.

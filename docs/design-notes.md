@@ -714,3 +714,97 @@ is in the README.
   (tt, -20 C), sigma_n 0.309 ps (tt, 25 C), ratio about 4.1 / 2.8, or 2.9 / 2.0 with the S-curve's
   factor. Still open: sigma_n at tt, -20 C and the balance bench's reset part (signoff/pending).
 
+
+## The latch-array model, the counter and its flow
+
+Figures in this part are labelled: **model** (ridge.model's dies), **extracted** (transistor runs on
+the extracted ridge_array16 with schematic XOR and gate loads). Scratch runs are `signoff sim` of a
+configuration holding the same benches and cells as signoff/ridge.toml, on this tree.
+
+### How the entropy command reads the units' skews
+- The method (ridge/entropy.py, ridge/char.py, ridge/delay_law.py): per condition (8 codes x 3
+  temperatures, 32 extracted units of one mismatch sample on a bench island at the code's voltage)
+  two transients with all units in each: zero applied skew, then RN 3 ps after SN (30 ps for units
+  24-31). The delay law d = t0 + tau ln(1 + xc/x) is fitted with one t0 for all units, so that each
+  unit's skew read from the first transient predicts its delay in the second; each unit's skew is
+  then solved from its own two delays with its own t0 (mismatch moves t0 by 3-8 ps rms). A third
+  transient at codes 0 and 7 (60 nA into every unit's Q from the SN edge) gives the skew per current
+  that converts the noise to skew. About 10-11 CPU-minutes a run (scratch runs: 10.1 minutes wall
+  for the two tt samples at once, 12.8 for the four ss and ff runs at once).
+- Checked once against bisection (make skewcheck, tt, 25 C, both samples: the same ngspice run,
+  so the same 32 units, bisected to 0.7 fs): the two readings differ by 0.049-0.086 ps rms over the
+  units within 1 ps of balance (where a latch can be random; 21-25 of 32), by 0.094-0.151 ps rms
+  over all units, and the skews' spread by -2% to +11% (sigma_s 1.113 against 1.002 ps at code 0,
+  sample 1; 1.380 against 1.369, sample 2). The noise as skew is 0.25-0.31 ps there, so the reading
+  blurs a unit's probability of a one by up to about a third of sigma_n; the model draws its latches
+  from the units' mean and covariance, where that blur adds about 1% to sigma_s.
+- Failures on the way, each mended:
+  - a start from 0 V with only the island charged (to skip the operating point) moved the units'
+    delays by up to 0.56 ns and turned some units' directions: the latches' inner stack nodes
+    charge through a device near cut-off and had not settled by the edge. Every transient starts
+    from the operating point in reset again, as the array's own bench and make mismatch do;
+  - the operating point did not converge on some mismatch samples at ss, -20 C (dynamic gmin,
+    true gmin and source stepping failed, and ngspice's transient fall-back took 30-40 s each):
+    inside each XOR load a node between two off NMOS floats. 1e12 ohm from every node to ground
+    (rshunt: 1 pA at 1 V, noise far below the latch's) and the order of the elements (sources, then
+    each array, then its loads) made it converge in about 3 s on every run since. The bank's own
+    trees (ridge_bank_trees) as the loads did not converge with mismatch at all, so the command
+    loads each tap as the array's own bench does (one XOR input, one gate);
+  - without large skews at every code the fit ran xc to its bound at codes 1-6 (the plain
+    logarithm) while codes 0 and 7 read 21-39 ps: units 24-31 now take 30 ps at every code;
+  - with one t0 for all units the skews near balance were 0.082-0.110 ps rms from bisection; each
+    unit's own t0 brought that to 0.049-0.086 ps.
+
+### The bank's tree loads move a unit by femtoseconds
+- Run: the bank_balance bench (benches/bank_balance.sp: the extracted array in its bank's own
+  parity, shadow and observe trees, no mismatch), scratch runs at tt, ss, ff: max |skew| 0.1169 /
+  0.1267 / 0.1169 ps, spread 0-1.2 fs (against 0.5 ps; the array alone reads 0.1169 ps at tt). Now
+  a recorded guard (make guards, benches/recorded/guards.toml).
+- A slip in the bank (unit 6's shadow XOR input wired to unit 7's tap, `xs1_3 BX7 BX7`) moved
+  units 6 and 7 by 8.5-48.8 fs; a harsher one (an XOR output onto BX7) by 85 fs: T1 stands between
+  the latch node and every tree load, so no load slip behind it can be caught at 0.5 ps, and none
+  moves a model figure. The planted circuit fault that moves the model is therefore on the latch
+  node: one unit's QB-side tap T1 drawn at twice its widths (tests/faults/array_qb_tap_wide.patch,
+  in signoff/array.toml): array_skew 1.367 / 1.238 / 1.543 ps at tt / ss / ff (unit 11 alone; the
+  other units 0.116-0.127 ps), against 0.5 ps.
+
+### The planted tap fault moves the model
+- With mismatch the patched drawing's extraction draws every unit's mismatch anew (the devices
+  come in another order), so a sample's units are not the same ones: the entropy command on the
+  patched copy at tt read sigma_s 1.160 / 1.263 ps at code 0, 25 C (clean: 1.153 / 1.339) and
+  hmin_95 0.99296 / 0.99295 (clean 0.99304 / 0.99311), which cannot be told from a new draw.
+  Without mismatch (`--samples 0`, every unit alike but the one with the wide tap, in each of the
+  two arrays) the move is the fault's alone, and the model's inputs move with it (signoff sim of the
+  entropy command at tt, --samples 0, clean tree and patched copy, 8.2 CPU-minutes each): sigma_s
+  0 -> 0.385 ps at code 0 and 0.0000 -> 0.307 ps at code 7 (25 C), mean skew 0.067 -> 0.023 ps at
+  code 0; the 100 dies' trims move from code 0 on every die (all units alike: every code ties, the
+  lower is kept) to codes 3-6; hmin_95 0.99277 -> 0.99277 (the estimator's bound in both).
+- In those two runs the noise as skew read 0.218 ps (clean) and 0.307 ps (patched) at code 0: the
+  skew per current is read from units 0.07 ps (clean) and 0.12 ps (patched) from balance, where the
+  delay law's inversion of a small shift is least sure. With mismatch the median over the units
+  within 1 ps of balance reads 0.274-0.310 ps at tt, 25 C, beside the balance bench's bisected
+  evaluate part of 0.286 ps (make guards on the tree of d710ee8).
+
+### Trim picks the middle codes
+- The review of the corners-and-array step expected the trim to pick code 7 on nearly every die
+  (sigma_s falls 28% from code 0 to 7, the noise 9%). The entropy command's .noise reads the noise
+  as skew falling too, from 0.290-0.310 ps at code 0 to 0.250 at code 7 (tt, 25 C; the skew per
+  current falls with tau), so sigma_s/sigma_n is lowest near codes 3-5, and the 100 model dies'
+  trims spread over codes 0-7, most at 3-5 (scratch runs, every corner). The function rows run
+  codes 0 and 7, the two ends.
+
+### The units' trim gain above the model's
+- F2 asks the model to reproduce the units' trim gain (latches won by the best code over code 0)
+  within 2 latches of 128. The units' figure is one draw of 32 latches, scaled by 4; the entropy
+  command prints the model's spread over dies of 32 latches beside it. In the six scratch runs the
+  units' gain is 8-28 and the model's 5.4-16.3, the units above in every run by 0.5-2.1 of that
+  spread. Adjacent-code correlation is reproduced (0.9985 against 0.9985, tt sample 1). The cause
+  is not found (open: signoff/pending f2_trim_gain); the test on a synthetic set of 400 units holds
+  the gain within 2 latches (tests/test_model.py).
+
+### Counter and its flow
+- The counter (rtl/ridge_counter.sv) through the stock flow (flow/, ihp-sg13g2, slow and fast
+  corners with a 5% derate): setup slack 197.49 ns (slow), hold slack 0.190 ns (fast, the done
+  register's own path), 0 route violations; 152 cells before filling. Hold has little room beyond
+  the flow's HOLD_SLACK_MARGIN of 0.1 ns. OBS is constrained as an input half a period after the
+  rising edge (the macro launches it on the falling edge).

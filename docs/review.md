@@ -16,7 +16,7 @@ through its extraction, schematic otherwise.
 | # | finding | test or run | latest result |
 |---|---|---|---|
 | F1 | The observe select changes the balance of the latch it selects | `balance` bench: latch j's balance skew by bisection with SEL=j, j^1 and far, over σn; project row select_balance (≤ 0.1 σn, tt, ss, ff) | CI run, extracted, no mismatch, one bank on a 0.95 V bench supply: sel_shift_sigma = 0.0011 / 0.0021 / 0.0016 at tt / ss / ff (σn = 0.92 / 0.47 / 1.25 ps): met. The row is now in `make guards` (README). Mismatch samples not run |
-| F2 | Code-by-code model draws invent trim gain; a shared clock net makes skew unmeasurable | pins: SN and RN are separate pins of ridge_latch and ridge_array16, tied in ridge_bank; the model tests come with the model | pins done (circuit); the model and its tests are not built (signoff/pending) |
+| F2 | Code-by-code model draws invent trim gain; a shared clock net makes skew unmeasurable | pins: SN and RN are separate pins of ridge_latch and ridge_array16, tied in ridge_bank; the model draws each latch's 24 skews (8 codes × 3 temperatures) as one vector from the units' mean and covariance (ridge/model.py); product tests: equal skews at every code give no trim gain, the drawn vectors keep the units' adjacent-code correlation within 0.05 and their trim gain within 2 latches on a synthetic set of 400 units (tests/test_model.py); the entropy command prints both against its 32 extracted units | tests pass; scratch runs of the entropy command on this tree: adjacent-code correlation 0.9985 (units) against 0.9985 (model) at tt; trim gain of the units 8-28 against the model's 5.4-16.3 latches of 128 (the units' figure is one draw of 32 latches: 0.5-2.1 of the model's spread over such draws), the units above in every run: open (signoff/pending f2_trim_gain; design notes: the units' trim gain above the model's) |
 | F3 | .ac benches can't see "all latches switching"; CLK high parks the latches metastable | `loop` and `psrr` hold CLK low with the whole ridge_core at rest as the light load, and add a kit rppd resistor for the heavy end (≈70 uA); both print the island current at each operating point. Transient cross-checks in `xcheck` (the regulator alone, the clocked core stood in for by its measured charge per cycle): the clock-start step and a small load step (rows clock_start_margin, load_step_margin), the 100 kHz VDDA sine while clocked as the difference of two runs with 100 and 50 mV (psrr_clocked_agree within 3 dB of .ac, psrr_clocked) | `.ci/run` of 20170c2: pm_deg 80.65-82.28, psrr_db 37.34-39.67; the steps show no ringing at any corner or code (the bound 76.3 deg printed; .ac at the same load 82-87 deg); rejection while clocked 37.60-39.79 dB, within 0.025 dB of .ac, with the stand-in at the charge measured in the `.ci/run` of d6c8ea9 (which read 37.64-39.81 dB, within 0.040 dB, at the older charge): met |
 | F4 | A partner latch steers its neighbour through the shadow XOR | XOR and shadow XOR driven from the T1 taps (ridge_array16, ridge_bank); `balance` bench: partner forced to 0 then 1; project row neighbour_balance (≤ 0.1 σn, tt, ss, ff) | CI run, extracted, no mismatch: neighbour_shift_sigma = 0.0021 / 0.079 / 0.0016 at tt / ss / ff: met (the schematic's 0.122 at ss fell to 0.079 with the drawn array's wiring; design notes). The row is now in `make guards` |
 | F5 | The loop budget omits the divider-tap pole | `loop` bench, Tian probe at the OTA output with the divider inside the loop; 0.4 pF cap_cmim feed-forward across the top segment (the string halved to 400 kOhm); `xcheck`: the .ac from VISL to the OTA's (-) input with and without the cap, row tap_flat (≤ 11.3 deg at the UGB) | `.ci/run` of 20170c2: pm_deg 80.65 / 80.84 / 82.28 at tt / ss / ff; the tap pole alone at 13-30 MHz (up to 9.7 deg of lag at the UGB, ss); with the cap the tap leads 2.9-7.8 deg over corners and codes (each corner's worst 3.7-7.8 deg; tap_flat met) |
@@ -25,7 +25,7 @@ through its extraction, schematic otherwise.
 | F8 | Level shifters fail at rail combinations no locked corner reaches | `shift` bench: both shifters with their next stage, both directions, at every pairing of the low and high rails; project row shifter_flips (24 of 24, tt, ss, ff); DC current margin by hand | signoff sim: flips = 24 of 24 at tt, ss and ff (worst delays 568 ps lshift, 10.7 ns hvshift); met. Earlier scratch runs at sf and fs, -20 C: 24 of 24 each. Current margin: ridge_lshift 5.6× at ss and sf, -20 C (0.95 → 1.32 V); ridge_hvshift 11.8× at ss, 12.6× at sf, -20 C (1.08 → 3.6 V); ≥ 2× wanted |
 | F9 | Start-up tested in one order only | `startup` bench: VDDA ramp, IBIAS late, VREF late, VDD late, VDD lost, TRIM 0→7 and 7→0 clocked, TRIM 7→0 with the clock stopped | CI run (reworked regulator): peak_v = 1.2546 / 1.2491 / 1.2518 V and settle_us = 54.8 / 78.4 / 34.0 us at tt / ss / ff (≤ 1.32 V and ≤ 100 us locked): met. With IBIAS absent the island stays below 0.3 mV until the bias arrives (first-cut scratch, ff 85 C). The clocked cases load the island with a bench current source standing in for the core's charge per cycle (8 pC at 1.2 V) |
 | F10 | The OTA runs out of output headroom at sf under full load | `regload` bench: DC load sweep 0-40 uA; project row ota_headroom (≥ 150 mV, tt, ss, ff) | CI run: headroom_mv = 211.8 / 224.6 / 186.0 at tt / ss / ff (reworked OTA, its output resting at the Gm replica's voltage): met. Load regulation 0.36-0.77 mV/uA (`regload`). The sf, -20 C crossing is not yet run on the reworked OTA Crossings (make crossings, schematic; docs/crossings.md): headroom 174.5-242.4 mV at all six crossings incl. sf, -20 C: holds; island_error 18.37 mV at ff, 85 C, VDDA 3.0 V, bcs (limit 18): over, listed in signoff/pending (crossing_island_error) |
-| F11 | The count budget can't be met; the XOR needs a sum, not a count | `noise` bench gives σn; project row noise_ktc (σn over √(kT/C) of the node within 1.5× either way, tt, ss, ff); the entropy command with σs and the sum comes with the model | signoff sim: white node noise 884 / 814 / 970 uV at tt / ss / ff against √(kT/C) of 868 / 839 / 929 uV: vn_over_ktc 1.02 / 0.971 / 1.044, met. σs and the sum: not built The mismatch sweep (make mismatch, extracted units, tt): σs 1.340 ps (code 0) to 0.963 ps (code 7) at -20 C, σn 0.657 / 0.595 ps from the balance bench, σs/σn 2.04 / 1.62 (target ≤ 13); far under the review's estimate, and whether both benches refer an offset to skew alike is not yet checked (design notes) |
+| F11 | The count budget can't be met; the XOR needs a sum, not a count | `noise` bench gives σn; project row noise_ktc (σn over √(kT/C) of the node within 1.5× either way, tt, ss, ff); the entropy command prints σs, σn beside √(kT/C) of the node as skew, and Σ ln(1/|1-2p|) of the sixth-lowest die before (code 0) and after trim | noise_ktc 1.001-1.050 (`.ci/run` of 20170c2); the entropy command (model, scratch runs of this tree): σn 0.21-0.34 ps against √(kT/C) 0.20-0.30 ps as skew at code 0, 25 C; σs/σn at -20 C, code 0: 3.9-8.2 over the six runs (target ≤ 13); Σ ln(1/|1-2p|) of the sixth-lowest die tens (budget ≥ 3.4, 5.5 for 0.99), so hmin_95 (0.9925-0.9932) is set by the estimator's own 1,000,000-bit bound, as in the reference design's 0.994-0.996 |
 | F12 | τ can't reach the 100 ps target; 150 ps pushes power | `latch_m` τ for m = 1, 2, 4, 8 at ss -20/85 C; project row latch_tau_floor (the chosen m on a 0.92 V island, code 0 less the droop budget, ≤ 150 ps at ss, -20 and 85 C); `tau` and `power` | m = 4 chosen: signoff sim latch_m at ss gives 135.8 ps at -20 C and 80.2 ps at 85 C (m = 1/2/8: 207/162/119 ps at -20 C); met. The 125 ps schematic target of the plan is missed by the single latch at 0.92 V; tau_ps and power_uw: README |
 | F13 | Charge, droop, current and CL budgets contradict each other | `latch_m` charge per edge; `macro` prints the island voltage before each rising edge, the largest droop after one and the charge drawn from VDDA per clock; project row island_droop (≤ 30 mV, every corner, 2 samples); `tau` clocks all 8 banks | `.ci/run` of 20170c2 (extracted; 14 cap_cmim plates, bank decoupling m = 160): island_droop 26.96 mV at ff, code 7, 19.99-22.36 mV elsewhere: met; charge per cycle 12.1-21.1 pC. Earlier: 35.5 fC a latch unit on the rising edge at tt → ≥ 170 pF for 30 mV; the island has ≈ 190 pF. island_droop in the `.ci/run` of commit 1ad5780 (extracted, 40 clocks, 2 samples a corner): 22.1 / 19.7 / 25.5 mV at tt / ss / ff, met; droop in the tau bench 16.1 mV at -20 C and 17.3 mV at 85 C (signoff sim, ss, extracted, from the DC point) |
 | F14 | An OTA gain at the top of 25-35 dB breaks the 45° margin | `loop` prints A, UGB, the OTA pole and pm_deg, codes 0 and 7, both load ends; project rows ota_pole_ratio (≥ 5, worst case, tt, ss, ff) and loop_replica (the bench's copy of the regulator within 1 mV of the IP's) | CI run: A = 18.0-27.8 dB over tt / ss / ff (reworked OTA, explicit load); pole_ratio = 7.68 / 6.20 / 10.27: met (the first cut missed it at ff, 4.76); replica_dv_mv below 1.1e-9 mV at every corner: met |
@@ -36,7 +36,7 @@ through its extraction, schematic otherwise.
 | case | what was found | handled by | latest result |
 |---|---|---|---|
 | 1 | With VDDA up before the core rail, the TRIM shifters are undefined and the island can rise to VDDA | ridge_hvshift reads code 0 while VDD is absent (a VDD detector on VDDA forces Y low); `startup` runs VDD late and VDD lost, both counted in peak_v and settle_us | fixed: the first-cut CI's peak_v (worst 1.230 V) and settle_us (worst 78.6 us) include both cases; VDD lost settles at code 0 in 31-69 us (scratch, tt/ss/ff) |
-| 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command, when built, measures each unit's skew at the 8 codes and at the trim temperature, -20 and 85 C as one vector, trims once at the trim temperature and reports the lowest hmin_95 over temperature at that code | not built yet: the rule stands in signoff/pending |
+| 2 | The entropy row re-trims each die at each corner, but a real die is trimmed once | the entropy command measures each unit's skew at the 8 codes at 25 C, -20 and 85 C as one vector, trims each die once at 25 C on the counts of 4,096 clocks, and takes each die's lowest figure over the three temperatures at that code; hmin_95 is the sixth-lowest of those (review W5); a product test holds five dies failing only cold and five only hot, which must fail (tests/test_estimator.py) | test passes (hmin_95 0.85 there, where the worst of the per-temperature sixth-lowests would read 0.97); the entropy rows met in scratch runs of this tree (hmin_95 0.99246-0.99316) |
 | 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider (400 kOhm since the island's decoupling grew: 3.0 uA at 1.2 V) is the island bleed | `.ci/run` of 20170c2: cases 5 and 8 settle in 46 and 44 us at ss (19.6-31.6 us at ff, tt); startup_settle 78.2 us is the late reference at ss |
 | 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that reached 40 clocks (tt both samples, ss and ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
 
