@@ -46,8 +46,10 @@ that bench. The regulator, trees and shifters are schematic everywhere. Rows lab
 the `.ci/run` of d6c8ea9 the clocked stand-ins of `startup` and `xcheck` were raised to the charge
 per cycle that run measured (12.1-21.1 pC, was 11.7-20.2); the `.ci/run` of 20170c2, on a clean
 clone, ran that tree whole and read every figure below again (the same figures to the digits shown
-for every row both runs hold). CI runs the whole sign-off again on every landing and prints its own
-figures.
+for every row both runs hold). The `.ci/run` of de8b2c3 (the model, the counter, their commands and
+faults added; every circuit as before) read the same figures again for every row it shares with that
+run, and the model's and the counter's rows below. CI runs the whole sign-off again on every landing
+and prints its own figures.
 
 | row | limit | figure (worst first) | label, run | status |
 |---|---|---|---|---|
@@ -59,11 +61,11 @@ figures.
 | startup_peak | ≤ 1.32 V | 1.2396 V (tt 1.2391, ss 1.2396, ff 1.2346) | schematic; every start-up order and trim step; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
 | startup_settle | ≤ 100 us | 78.2 us (tt 51.4, ss 78.2, ff 30.6; the late reference at ss; the clock-stopped 7 → 0 step 46 us at ss) | schematic; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |
 | power | ≤ 200 uW | 138.7 uW (samples 138.1 and 138.7) | extracted; tt, code 7, 2 samples, 20 us pre-roll; `.ci/run` of 20170c2 | met |
-| entropy | ≥ 0.95 | hmin_95 0.99246 at ff (tt 0.99296 / 0.99316, ss 0.99283 / 0.99298, ff 0.99293 / 0.99246; samples 1 / 2) | model (100 dies trimmed once at 25 C, lowest of -20 / 25 / 85 C; skews, noise and tau from the extracted units); scratch runs of the entropy command on this tree | met |
-| entropy_stretch | ≥ 0.99 (stretch) | 0.99246 (the same runs) | model | met (printed only) |
-| model_agreement | ≤ 15 % | 6.03 % at ss (tt 3.11, ff 5.01) | model against extracted (one latch in its array, codes 0 and 7, 1-100 ps); scratch runs of the agreement command on this tree | met |
-| counter_bench, counter_reset | 0 | 0 failures over 15 model-stream cases; 0 unknown output bits in 41 reset trials | Icarus, no corner; scratch run of the counter bench | met |
-| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | 197.49 ns (slow), 0.190 ns (fast), 0 | stock ORFS flow on ihp-sg13g2, slow and fast Liberty with a 5% derate; scratch run of counter_flow | met |
+| entropy | ≥ 0.95 | hmin_95 0.99246 at ff (tt 0.99296 / 0.99316, ss 0.99283 / 0.99298, ff 0.99293 / 0.99246; samples 1 / 2) | model (100 dies trimmed once at 25 C, lowest of -20 / 25 / 85 C; skews, noise and tau from the extracted units); `.ci/run` of de8b2c3 | met |
+| entropy_stretch | ≥ 0.99 (stretch) | 0.99246 (the same runs) | model; `.ci/run` of de8b2c3 | met (printed only) |
+| model_agreement | ≤ 15 % | 6.03 % at ss (tt 3.11, ff 5.01) | model against extracted (one latch in its array, codes 0 and 7, 1-100 ps); `.ci/run` of de8b2c3 | met |
+| counter_bench, counter_reset | 0 | 0 failures over 15 model-stream cases; 0 unknown output bits in 41 reset trials | Icarus, no corner; `.ci/run` of de8b2c3 | met |
+| counter_setup, counter_hold, counter_route | ≥ 0 ns, ≥ 0 ns, 0 | 197.49 ns (slow), 0.190 ns (fast), 0 | stock ORFS flow on ihp-sg13g2, slow and fast Liberty with a 5% derate; `.ci/run` of de8b2c3 | met |
 | island_error (project, R1) | ≤ 18 mV | 15.73 mV (tt 14.42, ss 12.72, ff 15.73) | schematic; codes 0/7, loads 0/40 uA; `.ci/run` of 20170c2 | met |
 | island_sigma_code0, island_sigma_code7 (project, R2) | σ ≤ 10 mV | 4.27 mV at code 0, 5.12 mV at code 7 | schematic; tt, 30 samples; `.ci/run` of 20170c2 | met |
 | parity_changes (project) | ≥ 1 | 16 at tt, code 0 (tt 16 / 24, ss 18 / 24, ff 18 / 17; code 0 / code 7) | extracted; `.ci/run` of 20170c2 | met |
@@ -73,6 +75,7 @@ figures.
 | latch_tau_floor (project, F12) | ≤ 150 ps | 165.39 ps at -20 C, 96.68 ps at 85 C (one latch with its loads on a fixed 0.92 V island, read on its plateau, spreads 0.61% and 1.04%) | schematic; ss; `.ci/run` of 20170c2 | not met at -20 C (pending; was shown met at 135.8 ps by a 1-100 ps fit, review R9) |
 | select_balance (project, F1; `make guards`) | ≤ 0.1 σn | 0.0045 at ss (tt 0.0029, ff 0.0023) | extracted; signoff sim balance on the tree of d710ee8 (σn's reset part integrated, bank decoupling m = 160) | met |
 | neighbour_balance (project, F4; `make guards`) | ≤ 0.1 σn | 0.0359 at ss (tt 0, ff 0.0092); σn 0.218 / 0.333 / 0.424 ps at ss / tt / ff (evaluate 0.156 / 0.286 / 0.384, reset 0.152 / 0.171 / 0.180 ps) | extracted; signoff sim balance on the tree of d710ee8 | met (at ss with the latch at mx = 4 it read 0.179) |
+| bank_balance (project, F1, F4; `make guards`) | ≤ 0.5 ps | 0.1267 ps at ss (tt 0.1169, ff 0.1169; spread of the 16 units at most 1.2 fs) | extracted; the array in its bank's own trees, no mismatch; signoff sim benches/recorded/guards.toml bank_balance on the tree of de8b2c3 | met |
 | hold_margin (project, F7; `make guards`) | ≥ 500 ps | 2510 ps at code 7 (3370 ps at code 0; island at the first edge after the 20 us pre-roll 0.9569 and 1.2084 V) | extracted; ff, 85 C, VDD 1.08 V; signoff sim hold on the tree of d710ee8 | met |
 | shifter_flips (project, F8) | 24 of 24 | 24 at every corner | schematic; every rail pairing; `.ci/run` of 20170c2 | met |
 | noise_ktc (project, F11, R11) | 0.667-1.5 | 1.050 at ff (tt 1.011, ss 1.001): the differential mode's noise over sqrt(γ kT/Cd) | schematic; `.ci/run` of 20170c2 | met |
@@ -104,7 +107,11 @@ ended SIGNOFF PASS): DRC clean in the kit's KLayout deck; LVS matched (288 devic
 173.9 fF of extracted wiring in all (about 10.9 fF a unit; signoff run of the same drawing); its own
 row array_skew (largest systematic balance skew of the 16 extracted units, no mismatch) is
 0.117-0.127 ps over tt / ss / ff against at most 0.5 ps; the planted layout fault (unit 7's Q route
-2.5 um longer) gives 0.896-0.918 ps and fails it. The array is 190.98 x 10.80 um at the latch's
+2.5 um longer) gives 0.896-0.918 ps and fails it; the second, on a device and on the QB side (unit
+11's QB-side tap T1 drawn at twice its widths: the circuit slip that moves the model's sigma_s and
+mean skew, design notes), gives 1.238-1.543 ps (signoff sim of a patched copy) and fails it too. Both were caught in the
+`.ci/run` of de8b2c3 (the array's faults check: 2 of 2), as were the main configuration's two (the
+regulator's swapped trim bit, the counter's 4,095-clock window: 2 of 2). The array is 190.98 x 10.80 um at the latch's
 mx = 8, mc = 4 (unit pitch 10.61 um). The kit's two rules measured on the drawn array by
 `make rules` (`ridge/ihp_rules.py`, run on this tree): LU.b, the worst distance from N+ outside a
 well to a substrate tie, is 2.95 um (at most 20 um); beside every line wider than a wide-line rule's
@@ -115,35 +122,39 @@ width on Metal1-5 and TopMetal2, no neighbour was found within that rule's probe
 ## Run time and CPU plan
 
 Each ngspice run has one thread, so a run's CPU-minutes are its wall minutes. The figures below are
-read from the time stamps of each run's folder in the `.ci/run` of 20170c2 on a clean clone (8 cores,
-eight runs at once for most of it): 52.7 minutes wall; the runs add up to about 410 CPU-minutes.
+read from the time stamps of each run's folder in the `.ci/run` of de8b2c3 on a clean clone (8 cores,
+eight runs at once for most of it): 66.6 minutes wall; the runs add up to about 520 CPU-minutes.
 
 | bench | runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | 45.8-49.0 (tt 46.5-47.1, ss 46.8-49.0, ff 45.8-46.5) | 282 (six cores) |
-| power | 2 (tt × 2 samples) | 18.4-18.6 (with the 20 us pre-roll) | 37 |
-| tau | 2 (ss at -20 and 85 C) | 8.6-9.0 (one bank) | 18 |
-| loop | 3 | 5.5-8.0 | 20 |
-| xcheck | 3 | 4.4-6.1 | 15 |
-| latch_m | 2 (ss at -20 and 85 C) | 5.5-5.7 (five widths at reltol 1e-6) | 11 |
-| psrr | 3 | 2.5-3.5 | 9 |
+| macro | 6 (tt, ss, ff × 2 samples; sample 2 at code 7) | 48.2-52.0 (tt 49.1-49.3, ss 50.2-52.0, ff 48.2-48.6) | 298 (six cores) |
+| entropy (command: 32 extracted units, 8 codes, 3 temperatures, 18 transients and one .noise deck a temperature; 100 model dies) | 6 (tt, ss, ff × 2 samples) | 11.1-14.7 | 72 |
+| power | 2 (tt × 2 samples) | 20.4-20.6 (with the 20 us pre-roll) | 41 |
+| loop | 3 | 5.7-7.8 | 19 |
+| tau | 2 (ss at -20 and 85 C) | 8.8-9.1 (one bank) | 18 |
+| xcheck | 3 | 4.8-6.7 | 17 |
+| latch_m | 2 (ss at -20 and 85 C) | 6.1-6.2 (five widths at reltol 1e-6) | 12 |
+| agreement (command: 32 extracted units, codes 0 and 7, 11 compared skews) | 3 | 3.6-4.1 | 12 |
+| psrr | 3 | 2.5-3.2 | 9 |
 | startup | 3 | 2.6-2.8 | 8 |
-| island | 3 + 30 samples (tt) + 3 for the planted fault | under 0.5 | about 3 |
-| shift, noise, regload | 3 each | under 0.5 | about 2 |
-| array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, the fault at 3) | | | about 6 |
-| **all but the macro, before the model, the counter and their faults** | | | **about 129** |
-| entropy (command: 32 extracted units, 8 codes, 3 temperatures; .noise; 100 model dies) | 6 (tt, ss, ff × 2 samples) | about 10-11 (scratch runs) | about 63 |
-| agreement (command: 32 extracted units, codes 0 and 7, 11 compared skews) | 3 | 3.4-3.5 (scratch runs) | about 11 |
-| counter (Icarus bench and reset test), counter_flow (stock ORFS flow, two STA sessions) | 1 + 1 | under 0.1; about 1.1 | about 1.2 |
-| fault reruns added: the logic fault (the counter bench), the array's second layout fault (array_skew at 3 corners) | | | about 3 |
-| **all but the macro, by estimate from the scratch runs** | | | **about 207 (plan: about 200)** |
+| island (a third regulator sweeps the 8 codes for the datasheet) | 3 + 30 samples (tt) + 3 for the planted fault | 0.1-0.2 | about 5 |
+| shift, noise, regload | 3 each | under 0.2 | about 1 |
+| counter (Icarus bench, reset test; and once for the logic fault), counter_flow (stock ORFS flow, two STA sessions) | 2 + 1 | under 0.1; 1.0 | about 1 |
+| array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, its two planted faults at 3 each) | | | about 8 |
+| **all but the macro** | | | **about 223 (plan: about 200)** |
 
-The six macro runs hold six cores; the rest runs on the other two beside them, longest first as
-signoff schedules them, so the wall time is set by the slowest macro run: 49.0 minutes in the
-`.ci/run` of 20170c2 (47.6 in the `.ci/run` of d6c8ea9, 49.9 minutes wall). The whole `.ci/run` of
-20170c2 took 52.7 minutes wall, within the plan's 90 (the limit is 120). The `.ci/run` of d710ee8
-failed: three macro runs stopped 5-6 ns after their start (design notes: the start from initial
-conditions stopped three runs).
+The plan's about 200 CPU-minutes besides the macro is missed by about 12% (signoff/pending,
+cpu_plan); the wall time is not: the six macro runs hold six cores and the rest runs on the other two
+beside them, longest first as signoff schedules them; when the macro runs end (48-52 minutes) the
+six entropy runs and what is left share the eight cores, so the whole `.ci/run` of de8b2c3 took 66.6
+minutes wall, within the plan's 90 (the limit is 120). Where the 23 minutes could come from: the
+entropy command's .noise deck at codes 0 and 7 only (about 9 CPU-minutes over the six runs, with
+the noise between interpolated as the skew per current already is), the agreement command's 22
+compared transients on one array of 16 units (about 4).
+
+Before the model and the counter: the `.ci/run` of 20170c2 took 52.7 minutes wall (about 129
+CPU-minutes besides the macro); the `.ci/run` of d710ee8 failed: three macro runs stopped 5-6 ns
+after their start (design notes: the start from initial conditions stopped three runs).
 
 Recorded outside CI, because the table does not hold them: `make guards` (balance at tt, ss and
 ff: 8.9-15 CPU-minutes a run; hold at ff, VDD 1.08 V: 11), `make parity` (the forced-pattern
@@ -151,7 +162,8 @@ parity bench: 14-15 minutes a corner), `make mismatch` (48 runs, 116 CPU-minutes
 bench for the noise at -20 C, 27), `make crossings` (33 CPU-minutes, and 27 for the startup bench
 again after its mend; about 10 minutes wall with six at once on the latch at mx = 8), `make scurve`
 (the S-curve: about 11 CPU-minutes a run), `make tau8` (the eight-bank tau run on the regulator:
-about 50 CPU-minutes, plus the one-bank tau run for s0). Results: `docs/crossings.md` and the design
+about 50 CPU-minutes, plus the one-bank tau run for s0), `make skewcheck` (the entropy command's
+skews against bisection: 6.3 CPU-minutes a sample, two samples). Results: `docs/crossings.md` and the design
 notes. `make mismatch`, `make parity` and `make crossings` were repeated on the latch at mx = 8,
 mc = 4 (trees of f52dff7 to 95f4b28); on the tree of d710ee8 (bank decoupling m = 160, the divider's
 string halved and re-centred) `make guards`, `make scurve`, `make tau8` (tau 125.37 ps with the
@@ -168,7 +180,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and `signoff`)
     make check    # what CI runs: installs the Python packages (pytest, klayout, gdstk, numpy,
                   # matplotlib), draws the array,
                   # runs the tests, then `signoff run signoff/array.toml` (the drawn array: DRC, LVS,
-                  # extraction, its row and planted fault) beside `signoff run signoff/ridge.toml`
+                  # extraction, its row and planted faults) beside `signoff run signoff/ridge.toml`
                   # (the whole sign-off), then prints the open items of signoff/pending
 
 The project needs the installed sign-off command `signoff` (`signoff help`). Its last line is the

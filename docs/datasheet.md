@@ -57,23 +57,24 @@ ff (1.32 V, 85 C, VDDA 3.6 V, bcs passives), with fixed-seed mismatch samples wh
 | startup_peak | ≤ 1.32 V | 1.2396 V | schematic | `.ci/run` of 20170c2 |
 | startup_settle | ≤ 100 us | 78.2 us | schematic | `.ci/run` of 20170c2 |
 | power | ≤ 200 uW | 138.7 uW (tt, code 7) | extracted | `.ci/run` of 20170c2 |
-| entropy | ≥ 0.95 bit/bit | hmin_95 0.99246 (worst of six runs) | model | scratch runs of the entropy command on this tree |
-| entropy_stretch | ≥ 0.99 bit/bit | 0.99246 | model | the same |
-| model_agreement | ≤ 15 % | 6.03 % (ss; tt 3.11, ff 5.01) | model against extracted | scratch runs of the agreement command on this tree |
-| counter_bench | 0 failures | 0 | logic (Icarus) | scratch run of the counter bench |
-| counter_reset | 0 unknown outputs | 0 | logic (Icarus) | the same |
-| counter_setup | ≥ 0 ns | 197.49 ns (slow) | logic (stock flow, 5% derate) | scratch run of counter_flow |
-| counter_hold | ≥ 0 ns | 0.190 ns (fast) | logic (stock flow, 5% derate) | the same |
-| counter_route | 0 | 0 | logic (stock flow) | the same |
+| entropy | ≥ 0.95 bit/bit | hmin_95 0.99246 at ff (tt 0.99296 / 0.99316, ss 0.99283 / 0.99298, ff 0.99293 / 0.99246; samples 1 / 2) | model | `.ci/run` of de8b2c3 |
+| entropy_stretch | ≥ 0.99 bit/bit | 0.99246 | model | `.ci/run` of de8b2c3 |
+| model_agreement | ≤ 15 % | 6.03 % (ss; tt 3.11, ff 5.01) | model against extracted | `.ci/run` of de8b2c3 |
+| counter_bench | 0 failures | 0 | logic (Icarus) | `.ci/run` of de8b2c3 |
+| counter_reset | 0 unknown outputs | 0 | logic (Icarus) | `.ci/run` of de8b2c3 |
+| counter_setup | ≥ 0 ns | 197.49 ns (slow) | logic (stock flow, 5% derate) | `.ci/run` of de8b2c3 |
+| counter_hold | ≥ 0 ns | 0.190 ns (fast) | logic (stock flow, 5% derate) | `.ci/run` of de8b2c3 |
+| counter_route | 0 | 0 | logic (stock flow) | `.ci/run` of de8b2c3 |
 
 Project rows (the design reviews' guards) are in the README's results table. One is not met:
 latch_tau_floor, 165.39 ps at ss, -20 C on a fixed 0.92 V island against 150 ps (schematic; three
 recorded attempts in the design notes). The open items are in `signoff/pending`.
 
-The plots are written by `docs/plots/make_plots.py` (it says so in each caption, with the run
-folders it read): the island, rejection and loop curves from `signoff sim signoff/ridge.toml island
-psrr loop --corner tt,ss,ff --samples 0` on this tree, tau and the dies' entropy from the scratch
-runs of the entropy command named above.
+The plots are written by `docs/plots/make_plots.py` (`make plots`; it says so in each caption, with
+the run folders it read) from the run folders of the `.ci/run` of de8b2c3: the island, rejection and
+loop curves of its island, psrr and loop runs at tt, ss and ff (no mismatch), tau and the dies'
+entropy from its six entropy runs. The rows of the `.ci/run` of 20170c2 were read again, to the
+digits shown, by the `.ci/run` of de8b2c3.
 
 ### Entropy after trim (model)
 
@@ -85,7 +86,7 @@ at that code at -20, 25 and 85 C and estimated by SP 800-90B's most-common-value
 figure is its lowest over the three temperatures and hmin_95 the sixth-lowest of 100 dies. σn is the
 white noise of one unit at its switching threshold (.noise: an estimate, no credit for flicker
 noise, the reset's sampled noise left out, so the figure errs low). The sum Σ ln(1/|1-2p|) of the
-sixth-lowest die is in the tens against the 3.4 that 0.95 needs, so the figure is set by the
+sixth-lowest die is 25.5-52.8 at its trimmed code (14.1-40.0 at code 0) against the 3.4 that 0.95 needs, so the figure is set by the
 estimator's own bound on 1,000,000 bits; the published 40 nm design this follows reads 0.994-0.996.
 
 ![entropy of the 100 dies](entropy_dies.png)

@@ -719,7 +719,9 @@ is in the README.
 
 Figures in this part are labelled: **model** (ridge.model's dies), **extracted** (transistor runs on
 the extracted ridge_array16 with schematic XOR and gate loads). Scratch runs are `signoff sim` of a
-configuration holding the same benches and cells as signoff/ridge.toml, on this tree.
+configuration holding the same benches and cells as signoff/ridge.toml, on the tree of de8b2c3 or
+the step before it; the `.ci/run` of de8b2c3 ran the entropy and agreement commands whole (rows:
+README).
 
 ### How the entropy command reads the units' skews
 - The method (ridge/entropy.py, ridge/char.py, ridge/delay_law.py): per condition (8 codes x 3
@@ -729,8 +731,8 @@ configuration holding the same benches and cells as signoff/ridge.toml, on this 
   unit's skew read from the first transient predicts its delay in the second; each unit's skew is
   then solved from its own two delays with its own t0 (mismatch moves t0 by 3-8 ps rms). A third
   transient at codes 0 and 7 (60 nA into every unit's Q from the SN edge) gives the skew per current
-  that converts the noise to skew. About 10-11 CPU-minutes a run (scratch runs: 10.1 minutes wall
-  for the two tt samples at once, 12.8 for the four ss and ff runs at once).
+  that converts the noise to skew. 11.1-14.7 CPU-minutes a run in the `.ci/run` of de8b2c3 (six
+  runs; scratch runs alone took 10-11).
 - Checked once against bisection (make skewcheck, tt, 25 C, both samples: the same ngspice run,
   so the same 32 units, bisected to 0.7 fs): the two readings differ by 0.049-0.086 ps rms over the
   units within 1 ps of balance (where a latch can be random; 21-25 of 32), by 0.094-0.151 ps rms
@@ -757,9 +759,9 @@ configuration holding the same benches and cells as signoff/ridge.toml, on this 
 
 ### The bank's tree loads move a unit by femtoseconds
 - Run: the bank_balance bench (benches/bank_balance.sp: the extracted array in its bank's own
-  parity, shadow and observe trees, no mismatch), scratch runs at tt, ss, ff: max |skew| 0.1169 /
-  0.1267 / 0.1169 ps, spread 0-1.2 fs (against 0.5 ps; the array alone reads 0.1169 ps at tt). Now
-  a recorded guard (make guards, benches/recorded/guards.toml).
+  parity, shadow and observe trees, no mismatch), now a recorded guard (make guards,
+  benches/recorded/guards.toml): signoff sim benches/recorded/guards.toml bank_balance at tt, ss, ff on the tree of de8b2c3
+  (about 1.2 CPU-minutes a corner): max |skew| 0.1169 / 0.1267 / 0.1169 ps, spread 0 / 1.2 / 0.6 fs (against 0.5 ps; the array alone reads 0.1169 ps at tt).
 - A slip in the bank (unit 6's shadow XOR input wired to unit 7's tap, `xs1_3 BX7 BX7`) moved
   units 6 and 7 by 8.5-48.8 fs; a harsher one (an XOR output onto BX7) by 85 fs: T1 stands between
   the latch node and every tree load, so no load slip behind it can be caught at 0.5 ps, and none
@@ -787,18 +789,20 @@ configuration holding the same benches and cells as signoff/ridge.toml, on this 
 
 ### Trim picks the middle codes
 - The review of the corners-and-array step expected the trim to pick code 7 on nearly every die
-  (sigma_s falls 28% from code 0 to 7, the noise 9%). The entropy command's .noise reads the noise
-  as skew falling too, from 0.290-0.310 ps at code 0 to 0.250 at code 7 (tt, 25 C; the skew per
-  current falls with tau), so sigma_s/sigma_n is lowest near codes 3-5, and the 100 model dies'
-  trims spread over codes 0-7, most at 3-5 (scratch runs, every corner). The function rows run
-  codes 0 and 7, the two ends.
+  (sigma_s falls 28% from code 0 to 7, the noise 9%). The entropy command reads the noise as skew
+  rising from code 0 to code 4 and falling to code 7 (tt, 25 C: 0.306 / 0.324 / 0.258 ps at codes
+  0 / 4 / 7, sample 1) while sigma_s falls (1.113 / 0.893 / 0.792 ps), so sigma_s/sigma_n is lowest
+  near code 4 (3.64 / 2.75 / 3.07), and the 100 model dies' trims spread: codes 0-6 at tt (most at
+  2-5), 2-7 at ss (most at 3-6), 0-7 at ff (most at 2-6) (`.ci/run` of de8b2c3). The function rows
+  run codes 0 and 7, the two ends.
 
 ### The units' trim gain above the model's
 - F2 asks the model to reproduce the units' trim gain (latches won by the best code over code 0)
   within 2 latches of 128. The units' figure is one draw of 32 latches, scaled by 4; the entropy
-  command prints the model's spread over dies of 32 latches beside it. In the six scratch runs the
-  units' gain is 8-28 and the model's 5.4-16.3, the units above in every run by 0.5-2.1 of that
-  spread. Adjacent-code correlation is reproduced (0.9985 against 0.9985, tt sample 1). The cause
+  command prints the model's spread over dies of 32 latches beside it. In the six runs of the
+  `.ci/run` of de8b2c3 the units' gain is 8-28 and the model's 5.4-16.3, the units above in every
+  run by 0.45-2.08 of that spread. The lowest adjacent-code correlation is reproduced within 0.0001
+  in every run (0.99833-0.99952 for the units). The cause
   is not found (open: signoff/pending f2_trim_gain); the test on a synthetic set of 400 units holds
   the gain within 2 latches (tests/test_model.py).
 
