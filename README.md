@@ -55,7 +55,7 @@ and prints its own figures.
 |---|---|---|---|---|
 | function_typical | bit_errors = 0 | 0 on both samples (code 0 and code 7; 39 checked cycles each) | extracted; tt, 2 samples; `.ci/run` of 20170c2 | met |
 | function_corners | bit_errors = 0 | 0 in all six runs (sample 1 at code 0, sample 2 at code 7) | extracted; `.ci/run` of 20170c2 | met |
-| tau | ≤ 150 ps | 138.76 ps at -20 C (plateau: local slopes 138.32-139.45 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.82%; island 0.9382 V at the test edge, 12.1 mV of droop); 88.45 ps at 85 C (spread 0.24%) | extracted; ss, code 0, one bank on a bench island; `.ci/run` of 20170c2 | met, 7.5% margin (the 10% aimed at is not reached: design notes, tau attempts) |
+| tau | ≤ 150 ps | 138.76 ps at -20 C (plateau: local slopes 138.32-139.45 ps at 0.01-0.3 ps above the unit's balance skew, spread 0.82%; island 0.9382 V at the test edge, 12.1 mV of droop); 88.45 ps at 85 C (spread 0.24%) | extracted; ss, code 0, one bank on a bench island; `.ci/run` of 20170c2 | met, 7.5% margin (the 10% aimed at is not reached: design notes: tau read on its plateau, and the attempts on the extracted array) |
 | psrr | ≥ 26 dB | 37.34 dB (tt 39.07, ss 39.67, ff 37.34) | extracted; codes 0/7, both load ends, 100 kHz; `.ci/run` of 20170c2 | met |
 | phase_margin | ≥ 45 deg | 80.65 deg (tt 80.65, ss 80.84, ff 82.28) | extracted; codes 0/7, both load ends; `.ci/run` of 20170c2 | met |
 | startup_peak | ≤ 1.32 V | 1.2396 V (tt 1.2391, ss 1.2396, ff 1.2346) | schematic; every start-up order and trim step; `.ci/run` of 20170c2 (clocked stand-in at 21.1 pC; the same figures in the `.ci/run` of d6c8ea9 at the older charge) | met |

@@ -40,6 +40,16 @@ through its extraction, schematic otherwise.
 | 3 | A downward trim step with the clock stopped can take longer than 100 us | `startup` runs TRIM 7 → 0 with the clock stopped; the divider (400 kOhm since the island's decoupling grew: 3.0 uA at 1.2 V) is the island bleed | `.ci/run` of 20170c2: cases 5 and 8 settle in 46 and 44 us at ss (19.6-31.6 us at ff, tt); startup_settle 78.2 us is the late reference at ss |
 | 4 | The observe path can be broken while every row passes | `macro` steps SEL in each reset half through 9k mod 128, which reaches all 8 banks and all 16 latches of a bank; the project row observe_path holds obs_errors = 0 at every corner | obs_errors = 0 in every macro run that reached 40 clocks (tt both samples, ss and ff sample 1; all 8 banks and 16 in-bank positions reached); the row observe_path stays pending because two runs (ff and ss, sample 2) stopped early (README) |
 
+## Review of the work orders for the second and third steps (W1-W5)
+
+| # | finding | handled by | latest result |
+|---|---|---|---|
+| W1 | The CI budget can't hold everything the orders added | a CPU table from timed runs decides what runs in CI (README: run time and CPU plan); guards too long for it are recorded make targets | the `.ci/run` of de8b2c3: 66.6 minutes wall on 8 cores (90 planned, 120 the limit); besides the six macro runs about 223 CPU-minutes against the plan's about 200 (open: signoff/pending cpu_plan) |
+| W2 | The entropy command's run time contradicts what it must simulate | skews from two transients a condition with all 32 units in each, read through the delay law; checked once against bisection on the same units (`make skewcheck`); the model's tau from the units of the extracted array on a bench island at the code's voltage; its run time in the CPU table | make skewcheck (tt, both samples, this tree's method): 0.049-0.086 ps rms over the units within 1 ps of balance, sigma_s -2% to +11% against bisection (design notes: how the entropy command reads the units' skews); 11.1-14.7 CPU-minutes a run in the `.ci/run` of de8b2c3 |
+| W3 | The second step spends tau's attempts on the schematic | the array script draws the latch sizes as parameters; every tau attempt extracted | design notes: tau read on its plateau, and the attempts on the extracted array (A1-A3, all extracted) |
+| W4 | The own script for two IHP rules was said to contradict the specification | kept as a measurement of the drawn layout (`make rules`, ridge/ihp_rules.py, with its tests) | README: LU.b 2.95 um worst; no wide-line neighbour within a rule's probe |
+| W5 | hmin_95 could pass with 15 dies failing across temperature | each die's figure is its lowest over -20, 25 and 85 C at its one code; hmin_95 the sixth-lowest of those (ridge/estimator.py, ridge/model.py); a product test holds the failing case | tests/test_estimator.py: five dies failing only cold and five only hot give hmin_95 0.85 (the worst of per-temperature sixth-lowests would read 0.97); see case 2 above |
+
 ## Review of the first cut (R1-R8)
 
 Figures below are from the `.ci/run` of commit ad24ea4 on a clean clone (8 cores, 2026-12-25) unless
