@@ -1,6 +1,6 @@
 # Worst setup and hold slack of the routed ridge_counter at one corner of the kit, on the flow's
 # final database and its extracted parasitics, with the constraints' 5% derate. One corner is
-# loaded a session: with several, OpenSTA can mix their latencies on one path.
+# loaded in each openroad run: with several, OpenSTA can mix their latencies on one path.
 #   openroad -no_init -exit counter_sta.tcl
 # Environment: CORNER (a name for the figures), LIB (that corner's Liberty), ODB (6_final.odb),
 # SPEF (6_final.spef), SDC (the counter's constraints, which hold the derate).

@@ -36,7 +36,7 @@ REP=$WORK/reports/ihp-sg13g2/ridge_counter/base
 LOG=$WORK/logs/ihp-sg13g2/ridge_counter/base
 LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
-# one corner a session: slow (1.08 V, 125 C), then fast (1.32 V, -40 C)
+# one corner in each openroad run: slow (1.08 V, 125 C), then fast (1.32 V, -40 C)
 for corner in slow fast; do
     case $corner in
         slow) lib=$LIB/sg13g2_stdcell_slow_1p08V_125C.lib ;;

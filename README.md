@@ -139,7 +139,7 @@ eight runs at once for most of it): 66.6 minutes wall; the runs add up to about 
 | startup | 3 | 2.6-2.8 | 8 |
 | island (a third regulator sweeps the 8 codes for the datasheet) | 3 + 30 samples (tt) + 3 for the planted fault | 0.1-0.2 | about 5 |
 | shift, noise, regload | 3 each | under 0.2 | about 1 |
-| counter (Icarus bench, reset test; and once for the logic fault), counter_flow (stock ORFS flow, two STA sessions) | 2 + 1 | under 0.1; 1.0 | about 1 |
+| counter (Icarus bench, reset test; and once for the logic fault), counter_flow (stock ORFS flow, two STA runs) | 2 + 1 | under 0.1; 1.0 | about 1 |
 | array (`signoff run signoff/array.toml`, beside the main run: DRC, LVS, extraction, array_skew at 3 corners, its two planted faults at 3 each) | | | about 8 |
 | **all but the macro** | | | **about 223 (plan: about 200)** |
 

@@ -768,7 +768,9 @@ README).
   moves a model figure. The planted circuit fault that moves the model is therefore on the latch
   node: one unit's QB-side tap T1 drawn at twice its widths (tests/faults/array_qb_tap_wide.patch,
   in signoff/array.toml): array_skew 1.367 / 1.238 / 1.543 ps at tt / ss / ff (unit 11 alone; the
-  other units 0.116-0.127 ps), against 0.5 ps.
+  other units 0.116-0.127 ps), against 0.5 ps. A first try widened only that T1's NMOS (its
+  channel without the dog-bone): -0.542 ps at tt but -0.492 ps at ss, under the bar, so not
+  caught at every corner; the patch widens the whole T1.
 
 ### The planted tap fault moves the model
 - With mismatch the patched drawing's extraction draws every unit's mismatch anew (the devices
