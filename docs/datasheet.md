@@ -22,7 +22,7 @@ table holds the project's own rows as well.
 | VDDA, VDD, VSS | supply | 3.0-3.6 V, 1.08-1.32 V, 0 | analog rail (regulator), core rail (shifters, flip-flops, buffers, counter), common ground |
 | CLK | in | core | 2.5 MHz, 50% duty; high = evaluate, low = reset |
 | VREF | in | 0.60 V | reference, through an internal rhigh/cap_cmim low-pass of 10-20 us |
-| IBIAS | in | about VDDA - 0.9 V | 2 uA drawn out of a diode-connected sg13_hv PMOS: the OTA's tail reference |
+| IBIAS | in | one sg13_hv PMOS diode drop (its Vsg at 2 uA) below VDDA | 2 uA drawn out of a diode-connected sg13_hv PMOS: the OTA's tail reference |
 | TRIM[2:0] | in | core, static | island code k: VISL = 0.95 V + k x 35.7 mV; wait 100 us after a change |
 | SEL[6:0] | in | core, static | latch shown at OBS: bits 3:0 inside a bank, 6:4 the bank |
 | RND | out | core | raw bit: parity of the 128 latches, registered at each falling CLK edge |
